@@ -1,0 +1,56 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+BUILD := build
+RTL := rtl/grovedac_clock_gate.sv rtl/grovedac_ctrl.sv
+COSIM := $(BUILD)/cosim/grovedac_cosim.so
+BENCH := $(BUILD)/ctrl/ctrl_bench
+RESET := $(BUILD)/ctrl/ctrl_reset.vvp
+STIMULUS := $(BUILD)/stimulus/startup.txt
+
+.PHONY: all tables stimulus cosim ctrl_bench ctrl_reset test check clean
+
+all: tables stimulus cosim $(BENCH) $(RESET)
+
+tables:
+	cd python && $(PYTHON) -m grovedac.tables ../$(BUILD)/tables
+
+stimulus: $(STIMULUS)
+
+$(STIMULUS): python/grovedac/stimulus.py
+	cd python && $(PYTHON) -m grovedac.stimulus ../$(BUILD)/stimulus
+
+cosim: $(COSIM)
+
+# vlnggen writes into the current folder, and d_cosim takes the ports in the order of outputs.h
+$(COSIM): $(RTL) rtl/grovedac_cosim.v
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen -- -Wno-fatal $(addprefix $(CURDIR)/,$(RTL)) $(CURDIR)/rtl/grovedac_cosim.v > build.log 2>&1
+	test -f $@ || { cat $(BUILD)/cosim/build.log; exit 1; }
+	printf 'VL_DATA(16,control_out,11,0)\nVL_DATA(,trim_out,27,0)\n' | diff - <(grep VL_DATA $(BUILD)/cosim/grovedac_cosim_obj_dir/outputs.h)
+	printf 'VL_DATA(8,digital_in,3,0)\n' | diff - <(grep VL_DATA $(BUILD)/cosim/grovedac_cosim_obj_dir/inputs.h)
+
+$(BENCH): $(RTL) tb/ctrl_bench.sv
+	mkdir -p $(BUILD)/ctrl
+	verilator --binary --timing -Wno-fatal --top-module ctrl_bench -Mdir $(BUILD)/ctrl/obj -o ../ctrl_bench \
+		$(RTL) tb/ctrl_bench.sv > $(BUILD)/ctrl/verilator.log 2>&1 || { cat $(BUILD)/ctrl/verilator.log; exit 1; }
+
+$(RESET): $(RTL) tb/ctrl_reset.sv
+	mkdir -p $(BUILD)/ctrl
+	iverilog -g2012 -o $@ $(RTL) tb/ctrl_reset.sv
+
+ctrl_bench: $(BENCH)
+	$(BENCH)
+
+ctrl_reset: $(RESET)
+	vvp -n $(RESET)
+
+test:
+	cd python && $(PYTHON) -m pytest -q ../tests
+
+clean:
+	rm -rf $(BUILD)
+
+# the project's test command: unit tests, then the sign-off of every configuration
+check: all
+	cd python && $(PYTHON) -m pytest -q ../tests
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done

@@ -1,0 +1,81 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and fix.
+
+d_cosim ports wider than 32 bits
+--------------------------------
+
+A single 40-bit output vector of the controller came out of d_cosim with its bits scattered over the
+wrong nodes. The shim that vlnggen compiles sets and reads bits with a 32-bit shift, so a port wider
+than 32 bits is undefined. The wrapper now has a 28-bit trim port and a 12-bit control port, and
+``make cosim`` compares the generated port list with the order that ``grovedac.sp`` assumes.
+
+Startup bench far over its time budget
+--------------------------------------
+
+The first startup run cost about 50 minutes at typical, about 47 time points each CLK period over
+9.5 us, against a budget of 10 minutes. XSPICE devices also cut trtol from 7 to 1. Three changes
+brought it down. The clock buffer parks CK while REF_EN is high, so the twelve latches are idle for the
+6.5 us of calibration (they drive nothing that the search reads). The bench stops CLK in power-down,
+as the system does. ``xtrtol=7`` restores the usual trtol.
+
+Bias cascode gate too high
+--------------------------
+
+A four-high stack of units at 20 uA put VBC so high that every cascode of the array sat in triode. A
+two-high stack fed with 13.75 uA now places VBC 0.3 V above VBN.
+
+Unit current mismatch above budget
+----------------------------------
+
+The first unit (0.65 by 1.7 um) measured 1.72 percent sigma, because the sweep that sized it ran the
+device near triode and overstated its gm/ID. The unit is now 0.55 by 2.1 um at 1.44 percent, which
+needs the headroom that the lvt switches give back.
+
+Trim steps uneven at ss
+-----------------------
+
+Minimum-width steering switches dropped the 8 uA trim bit's node by 55 mV, so the steps differed by
+0.57 of a step. The steering switches are now sized for 4 uA per um.
+
+Stale figures in the array bench
+--------------------------------
+
+An ``op`` in a control section starts a new plot, and earlier ``let`` results were lost or kept from
+the previous point. The array bench keeps results in variables and clears the plots before every
+``op``, so a failed operating point prints nothing.
+
+PMOS leakage in the data path
+-----------------------------
+
+The plain pfet_01v8 at L = 0.15 um leaks about 48 nA per um at ff, 85 C, and the data path alone
+idled at 3 uA. Every PMOS of the data path is now pfet_01v8_hvt, at about 15 percent more delay.
+
+Crossing measured in the wrong window
+-------------------------------------
+
+With no data transition, the crossing search found OP and ON crossing under FORCE and printed a low
+figure. A crossing more than 2 ns after its clock edge is now discarded, so the figure does not print.
+
+Charge on the mirror gate
+-------------------------
+
+Charge that the reset switches left on REF, the mirror gate, was integrated onto CAL alone, an offset
+of 20 mV at ff. Dummy switches on REF and half-size dummies on CAL and INTN bring it below 1 mV.
+
+Comparator memory
+-----------------
+
+With plain PMOS in the StrongARM latch both outputs dipped below the threshold of the next gate on a
+small input, and the decision kept 3 to 5 mV of memory. An lvt PMOS latch holds the losing side high.
+
+Drivers latching the wrong code
+-------------------------------
+
+In the first whole-circuit run the output dropped from full scale to zero for one sample every few
+tens of nanoseconds after RDY, with the data held at 255. All twelve sense-amplifier latches had
+resolved 0. The always-on device between the two input branches of the latch, there to hold the
+low side when the clock stops high, pulled the off branch down with the on branch, so the input
+differential was small and the load asymmetry of the output gates decided. It is now 4 um long,
+and a 1.6 us run after RDY shows no wrong sample (it showed 530 points below 1 mA before).

@@ -1,0 +1,184 @@
+import math
+
+import numpy as np
+import pytest
+
+from grovedac import benches, stimulus
+from grovedac.measure import (MeasurementError, boxcar, endpoint_inl, read_waveform, settle_time, sfdr,
+                              window_average, worst)
+
+
+def ramp(count=256, lsb=5e-6, offset=2e-6):
+    return {code: offset + code * lsb for code in range(count)}
+
+
+def test_inl_of_ideal_ramp_is_zero():
+    inl, lsb = endpoint_inl(ramp())
+    assert lsb == pytest.approx(5e-6)
+    assert max(abs(value) for value in inl.values()) < 1e-9
+
+
+def test_inl_catches_doubled_unit():
+    levels = ramp()
+    for code in range(128, 256):
+        levels[code] += 5e-6
+    inl, _ = endpoint_inl(levels)
+    code, value = worst(inl)
+    assert code in (127, 128)
+    assert abs(value) == pytest.approx(127 / 256)
+
+
+def test_inl_refuses_swapped_output():
+    levels = {code: 1e-3 - value for code, value in ramp().items()}
+    with pytest.raises(MeasurementError):
+        endpoint_inl(levels)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert worst([0.1, -0.4, 0.3]) == (1, -0.4)
+    assert worst([0.3, -0.4, 0.1]) == (1, -0.4)
+    assert worst({"a": 0.2, "b": 0.5}) == ("b", 0.5)
+    assert worst({"b": 0.5, "a": 0.2}) == ("b", 0.5)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        worst([])
+
+
+def test_window_average_of_ramp():
+    time = np.linspace(0, 1e-9, 11)
+    assert window_average(time, 2 * time / 1e-9, 0.25e-9, 0.75e-9) == pytest.approx(1.0)
+    with pytest.raises(MeasurementError):
+        window_average(time, time, 0.5e-9, 2e-9)
+
+
+def test_settle_time_of_exponential():
+    tau = 100e-12
+    time = np.linspace(0, 3e-9, 30001)
+    values = 1.0 - np.exp(-time / tau)
+    assert settle_time(time, values, 0.0, 1.0, 1e-3) == pytest.approx(tau * math.log(1e3), rel=1e-3)
+
+
+def test_settle_time_sees_late_glitch_and_falling_steps():
+    time = np.linspace(0, 10e-9, 10001)
+    values = np.where((time > 4e-9) & (time < 4.5e-9), 0.1, 0.0)
+    assert settle_time(time, values, 1e-9, 0.0, 0.01) == pytest.approx(3.5e-9, abs=2e-12)
+    falling = np.exp(-time / 1e-9)
+    assert settle_time(time, falling, 0.0, 0.0, 0.01) == pytest.approx(1e-9 * math.log(100), rel=1e-3)
+
+
+def test_settle_time_fails_when_never_settled():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasurementError):
+        settle_time(time, time, 0.0, 0.0, 1e-12)
+
+
+def test_boxcar_removes_periodic_ripple():
+    time = np.linspace(0, 100e-9, 100001)
+    values = 1.0 + 0.1 * np.sin(2 * math.pi * time / 5e-9)
+    ends, mean = boxcar(time, values, 5e-9, 0.5e-9)
+    assert np.max(np.abs(mean - 1.0)) < 1e-4
+    assert ends[0] == pytest.approx(5e-9)
+
+
+def test_sfdr_of_tone_with_known_spur():
+    count, cycles = 4096, 389
+    index = np.arange(count)
+    tone = np.sin(2 * math.pi * cycles * index / count) + 1e-3 * np.sin(2 * math.pi * 3 * cycles * index / count)
+    assert sfdr(tone, cycles) == pytest.approx(60.0, abs=0.01)
+    spur = np.sin(2 * math.pi * cycles * index / count) + 10 ** (-52 / 20) * np.cos(2 * math.pi * 7 * index / count)
+    assert sfdr(spur, cycles) == pytest.approx(52.0, abs=0.01)
+
+
+def test_sfdr_refuses_incoherent_record():
+    with pytest.raises(MeasurementError):
+        sfdr(np.zeros(64), 6)
+
+
+def write_wrdata(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def codes_wave(path, levels):
+    """Output current of the codes bench, settled at each held code."""
+    codes = stimulus.codes_sequence()
+    time = np.arange(0, stimulus.edge_time(len(codes)) + 1e-9, 20e-12)
+    # the output follows each latching edge after 0.3 ns
+    sample = np.clip(np.floor((time - stimulus.FIRST_EDGE - 0.3e-9) / stimulus.PERIOD).astype(int), 0, len(codes) - 1)
+    current = np.array([levels[codes[index]] for index in sample])
+    write_wrdata(path, ["time", "i(vloadp)"], [time, current])
+
+
+def test_codes_bench_on_ideal_and_bent_outputs(tmp_path):
+    codes_wave(tmp_path / "codes.dat", ramp())
+    figures = benches.codes_figures(tmp_path)
+    assert figures["err_lsb"] < 1e-6
+    assert figures["fs_ma"] == pytest.approx(1.275)
+
+    bent = ramp()
+    bent[stimulus.spread_codes()[16]] += 2.5e-6
+    codes_wave(tmp_path / "codes.dat", bent)
+    assert benches.codes_figures(tmp_path)["err_lsb"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_codes_bench_with_swapped_output_fails(tmp_path):
+    codes_wave(tmp_path / "codes.dat", {code: 1.3e-3 - value for code, value in ramp().items()})
+    with pytest.raises(MeasurementError):
+        benches.codes_figures(tmp_path)
+
+
+def test_missing_and_garbled_waveforms_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_waveform(tmp_path / "absent.dat", ["i(vloadp)"])
+    (tmp_path / "garbled.dat").write_text("time i(vloadp)\n0 1\n1e-9 x\n")
+    with pytest.raises(MeasurementError):
+        read_waveform(tmp_path / "garbled.dat", ["i(vloadp)"])
+    (tmp_path / "short.dat").write_text("time v(out)\n0 1\n1e-9 2\n2e-9 3\n")
+    with pytest.raises(MeasurementError):
+        read_waveform(tmp_path / "short.dat", ["i(vloadp)"])
+    (tmp_path / "empty.dat").write_text("")
+    with pytest.raises(MeasurementError):
+        read_waveform(tmp_path / "empty.dat", ["i(vloadp)"])
+    assert benches.main(["codes", str(tmp_path)]) == 1
+
+
+def test_stimulus_edges_sit_between_clock_edges():
+    rows = stimulus.table([0, 0, 255, 1])
+    assert rows[0] == (0.0, [0] * 8)
+    middle = (rows[1][0] + rows[2][0]) / 2
+    assert middle == pytest.approx(stimulus.edge_time(2) - stimulus.PERIOD / 2)
+    assert rows[2][1] == [1] * 8
+    assert rows[4][1] == [0, 0, 0, 0, 0, 0, 0, 1]
+    with pytest.raises(ValueError):
+        stimulus.table([256])
+
+
+def test_startup_sequence_places_steps():
+    codes = stimulus.startup_sequence()
+    first = stimulus.startup_steps_start()
+    assert codes[first - 1] == 255
+    assert codes[first:first + 4] == [0] * 4
+    assert codes[first + 4 * 8] == 255
+    assert stimulus.edge_time(first) >= stimulus.STARTUP_STEPS_AT
+    assert stimulus.edge_time(len(codes) - 1) >= stimulus.STARTUP_END
+
+
+def test_carry_bench_on_exponential_steps(tmp_path):
+    codes = stimulus.carry_sequence()
+    tau = 0.2e-9
+    time = np.arange(0, stimulus.edge_time(len(codes)) + 1e-9, 5e-12)
+    level = np.full_like(time, 127 * 5e-6)
+    for sample in range(1, len(codes)):
+        if codes[sample] != codes[sample - 1]:
+            after = time >= stimulus.edge_time(sample)
+            step = (codes[sample] - codes[sample - 1]) * 5e-6
+            level[after] += step * (1 - np.exp(-(time[after] - stimulus.edge_time(sample)) / tau))
+    write_wrdata(tmp_path / "carry.dat", ["time", "i(vloadp)", "i(vloadn)"], [time, level, 1.275e-3 - level])
+    figures = benches.carry_figures(tmp_path)
+    # a 1 LSB step settles to 0.5 LSB after tau ln 2
+    assert figures["t_settle_ns"] == pytest.approx(tau * math.log(2) * 1e9, rel=0.02)
+    assert figures["step_lsb"] == pytest.approx(1.0, abs=1e-3)
