@@ -170,6 +170,7 @@ def main(argv=None):
     parser.add_argument("out", type=Path)
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
+    args.out = args.out.resolve()
     args.out.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix="tables.", dir=args.out))
     jobs = {}
