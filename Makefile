@@ -1,22 +1,32 @@
 SHELL := /bin/bash
-PYTHON ?= python3
 BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
 RTL := rtl/grovedac_clock_gate.sv rtl/grovedac_ctrl.sv
 COSIM := $(BUILD)/cosim/grovedac_cosim.so
 BENCH := $(BUILD)/ctrl/ctrl_bench
 RESET := $(BUILD)/ctrl/ctrl_reset.vvp
 STIMULUS := $(BUILD)/stimulus/startup.txt
 
-.PHONY: all tables stimulus cosim ctrl_bench ctrl_reset test check clean
+.PHONY: all typical tables stimulus cosim ctrl_bench ctrl_reset plots test check clean
 
-all: tables stimulus cosim $(BENCH) $(RESET)
+all: $(VENV) tables stimulus cosim $(BENCH) $(RESET)
 
-tables:
+# the python packages that the project imports, in a venv of its own
+$(VENV):
+	python3 -m venv $@
+	$@/bin/python -m pip install -q --disable-pip-version-check numpy matplotlib gdstk pytest
+
+# the whole circuit at typical, with the controller in the loop
+typical: all
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/grovedac.toml startup --corner tt --samples 0
+
+tables: $(VENV)
 	cd python && $(PYTHON) -m grovedac.tables ../$(BUILD)/tables
 
 stimulus: $(STIMULUS)
 
-$(STIMULUS): python/grovedac/stimulus.py
+$(STIMULUS): python/grovedac/stimulus.py | $(VENV)
 	cd python && $(PYTHON) -m grovedac.stimulus ../$(BUILD)/stimulus
 
 cosim: $(COSIM)
@@ -43,6 +53,10 @@ ctrl_bench: $(BENCH)
 
 ctrl_reset: $(RESET)
 	vvp -n $(RESET)
+
+# datasheet plots from the waveforms of the last sign-off run
+plots:
+	cd python && $(PYTHON) -m grovedac.plots ../$(BUILD)/signoff/grovedac/spec ../doc
 
 test:
 	cd python && $(PYTHON) -m pytest -q ../tests

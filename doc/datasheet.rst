@@ -1,0 +1,80 @@
+grovedac datasheet
+==================
+
+grovedac is an 8-bit, 200 MS/s current-steering transmit DAC for SKY130, built as a hard macro for
+the baseband of a duty-cycled radio. It sinks a differential current of up to 1.275 mA into two
+loads of 250 ohm to VDDA. Seven unary cells carry the three MSBs and a binary section the five LSBs.
+At every cold start an on-macro controller trims the seven unary cells against the binary section,
+and the trim codes survive power-down, so a warm wake-up needs only the bias to restart.
+
+This is the first cut. Every figure below is from the schematic with junction areas and estimated
+wire loads. The array is not drawn yet, and the real-number model is not built, so the static
+linearity over mismatch and the SFDR are not characterised yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDDA, VSSA
+     - supply
+     - 1.71 to 1.89 V. Array, bias, data path and calibration front end.
+   * - VDDD, VSSD
+     - supply
+     - Controller supply, same range.
+   * - IREF
+     - input
+     - 10 uA sunk into the bias, from an external reference. It may be off in power-down.
+   * - CLK
+     - input
+     - 200 MHz sample clock, rising edge samples. It may stop in power-down.
+   * - D[7:0]
+     - input
+     - Offset-binary data, stable from 1.5 ns before to 0.5 ns after each rising CLK edge.
+   * - CLK_CAL
+     - input
+     - 20 MHz controller clock. It may keep running or stop in power-down.
+   * - RST_N
+     - input
+     - Low clears the stored trim codes. Low at power-on.
+   * - EN
+     - input
+     - High runs the DAC, low powers it down. The first EN after RST_N runs the calibration.
+   * - RDY
+     - output
+     - High once the codes are valid and the output follows D. Low at once when EN falls.
+   * - OUTP, OUTN
+     - output
+     - OUTP sinks code x 5 uA, OUTN sinks (255 - code) x 5 uA.
+
+Operation
+---------
+
+After RST_N is released, the first rise of EN starts a cold start. The bias and the calibration front
+end settle for 16 CLK_CAL cycles, and then each unary cell in turn is compared with the binary section
+plus one extra LSB over four 4-cycle decisions, most significant trim bit first. RDY rises 6.55 us
+after EN, with CLK_CAL at 20 MHz. While the front end is on, the sample clock is parked inside the
+macro, so the data path is idle during calibration and the output does not follow D until RDY.
+
+When EN falls the bias is removed at once, without the controller's clock, and RDY falls with it. The
+trim codes are kept. When EN rises again with valid codes, RDY rises six CLK_CAL cycles after the
+synchronised EN, 450 ns after EN at the slowest phase. Any low pulse on EN, however short, is caught
+and followed by a new bias wait, and a pulse during a calibration restarts it from the first cell.
+
+Characteristics
+---------------
+
+CHARACTERISTICS_TABLE
+
+Plots
+-----
+
+The plots are made by ``make plots`` from the waveforms of the run named in the README.
+
+.. image:: startup_tt.png
+
+.. image:: static_error_tt.png

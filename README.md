@@ -27,17 +27,15 @@ RESULTS_TABLE
 
 ## Use
 
-Everything is set up and run by two commands on a fresh machine of the project's kind. The first
-builds the project and runs the whole circuit at typical, printing its figures. The second is the
-test command: the unit tests and the sign-off of every configuration in `signoff/`.
+Two commands do all the set-up on a fresh machine of the project's kind. Each makes a venv in
+`build/venv` with numpy, matplotlib, gdstk and pytest, and builds everything from source first.
 
 ```
-bash .ci/run                                                  # the test command, with its set-up
-make all && signoff sim signoff/grovedac.toml startup --corner tt   # the whole circuit at typical
+make typical    # the whole circuit at typical, with the controller in the loop, prints its figures
+make check      # the test command: pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` makes a venv in `build/venv` with numpy, matplotlib, gdstk and pytest, builds everything
-with `make all` and then runs `make check`.
+`.ci/run` installs the system packages that the build uses and then runs `make check`.
 
 The project needs the sign-off command `signoff`, which is installed on the machine. It judges every
 row of `signoff/grovedac.limits.toml` (the specification's limits, copied unchanged) and the project's
@@ -68,3 +66,5 @@ sky130A kit under `$PDK_ROOT`.
 | `make ctrl_bench`, `make ctrl_reset` | the controller's Verilator bench and its Icarus reset test |
 | `make test` | pytest of the Python code |
 | `make check` | the test command: pytest, then `signoff run` on every configuration |
+| `make typical` | the startup bench at typical without mismatch |
+| `make plots` | the datasheet plots from the waveforms of the last sign-off run |
