@@ -68,7 +68,76 @@ and followed by a new bias wait, and a pulse during a calibration restarts it fr
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+Figures from the run of ``.ci/run`` on commit 251f547 named in the README, on the schematic. Where
+mismatch applies, the worst of two fixed-seed samples a corner is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Full-scale current, code 255 less code 0
+     - trims at mid code
+     - 1.270 mA
+     - 1.260 mA
+     - 1.281 mA
+     - 1.2544 to 1.3056 mA at tt
+   * - Settled error against the endpoint line
+     - 32 codes, trims at mid code
+     - 0.078 LSB
+     - 0.077 LSB
+     - 0.080 LSB
+     - 0.5 LSB
+   * - Endpoint INL at codes 0, 32 ... 224, 255
+     - after calibration
+     - 0.12 LSB
+     - 0.06 LSB
+     - 0.13 LSB
+     - 0.75 LSB
+   * - Spread of the seven unary cells
+     - after calibration
+     - 0.22 LSB
+     - 0.14 LSB
+     - 0.29 LSB
+     - 0.5 LSB
+   * - Cold start, EN to output within 1 LSB and RDY
+     - CLK_CAL 20 MHz
+     - 6.56 us
+     - 6.56 us
+     - 6.56 us
+     - 10 us
+   * - Warm wake-up, EN to output within 1 LSB and RDY
+     - EN 1 ns after a CLK_CAL edge
+     - 450.2 ns
+     - 450.2 ns
+     - 450.2 ns
+     - 500 ns
+   * - Major-carry settling to 0.5 LSB
+     - codes 127 and 128, differential
+     - 0.58 ns
+     - 0.69 ns
+     - 0.51 ns
+     - 3 ns
+   * - Power, VDDA
+     - 200 MS/s, full-scale tone near 19 MHz
+     - 3.03 mW
+     - not run
+     - not run
+     - 7.5 mW at tt
+   * - Power-down current, VDDA and VDDD
+     - EN low, CLK stopped, reference off
+     - not run
+     - not run
+     - 0.24 uA
+     - 5 uA at ff, 85 C
+
+Power and power-down current do not include the controller's own logic, which runs in d_cosim and
+draws no current there. Static linearity over all codes and mismatch, and SFDR, wait for the
+real-number model.
 
 Plots
 -----

@@ -2,9 +2,10 @@ Design notes
 ============
 
 These notes give the reasons behind each block of the first cut. Sizes are quoted from the gm/ID and
-mismatch tables that ``make tables`` writes to ``build/tables`` and from the blocks' own benches. The
-block figures below come from the benches in ``tb/`` at tt, ss and ff as listed, run with ngspice 45
-on the schematic. Figures of the whole circuit are in the README's table of results.
+mismatch tables that ``make tables`` writes to ``build/tables``. The mismatch sigmas were measured
+while the blocks were sized, with 64 to 192 instances in one tt_mm sample. The block figures in the
+tables below come from the benches in ``tb/`` in the run of ``.ci/run`` on commit 251f547 that the
+README names, on the schematic. Figures of the whole circuit are in the README's table of results.
 
 Array and bias
 --------------
@@ -75,21 +76,21 @@ during calibration, so the latches sit still while the front end integrates.
      - ss
      - ff
    * - OP/ON crossing (share of VDDA)
-     - 0.847
-     - 0.854
+     - 0.846
+     - 0.853
      - 0.814
    * - CK to crossing (ns)
-     - 0.213
-     - 0.283
-     - 0.200
+     - 0.222
+     - 0.294
+     - 0.210
    * - decoder delay (ns)
-     - 0.270
-     - 0.354
-     - not run
+     - 0.271
+     - 0.355
+     - 0.239
    * - skew of the twelve crossings (ps)
-     - 3.1
-     - 4.1
-     - not run
+     - 3.5
+     - 4.6
+     - 2.6
 
 Calibration front end and comparator
 ------------------------------------
@@ -172,7 +173,7 @@ kit's hd inverters, and CMP leaves the SR latch into such an inverter's input.
 Crossings run outside the corners
 ---------------------------------
 
-Some block benches were also run at crossings that the specification's ranges allow. At ss, 85 C,
+While the blocks were sized, some block benches were also run at crossings that the specification's ranges allow. At ss, 85 C,
 1.71 V the binary cells' current into REF differs from that into OUTP by 0.19 percent, against 0.1
 percent, because the unit's saturation voltage rises to 0.61 V there and calibration pushes the
 cascodes into triode. The driver crossing stayed between 0.81 and 0.87 VDDA at fs, 1.89 V, -40 C,

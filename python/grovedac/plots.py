@@ -57,6 +57,7 @@ def main(argv=None):
     parser.add_argument("run", type=Path)
     parser.add_argument("out", type=Path)
     args = parser.parse_args(argv)
+    args.out.mkdir(parents=True, exist_ok=True)
     try:
         startup_plot(args.run / "startup" / "tt", args.out / "startup_tt.png")
         static_error_plot(args.run / "codes" / "tt", args.out / "static_error_tt.png")
