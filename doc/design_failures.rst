@@ -79,3 +79,12 @@ resolved 0. The always-on device between the two input branches of the latch, th
 low side when the clock stops high, pulled the off branch down with the on branch, so the input
 differential was small and the load asymmetry of the output gates decided. It is now 4 um long,
 and a 1.6 us run after RDY shows no wrong sample (it showed 530 points below 1 mA before).
+
+Calibration result that depends on the solver
+---------------------------------------------
+
+The same mismatch sample at tt (seed 1) gave a unary spread of 0.53 LSB with ngspice's Sparse solver
+and 0.22 LSB with KLU, because two cells ended one or two trim codes apart. A decision whose
+integrated difference lies within the simulator's tolerance can go either way, so the spread of a
+single sample carries that uncertainty. The cause is not yet found: the search resolves 0.05 LSB by
+design, and the flipped decisions were larger than that. It stays open on the pending list.
