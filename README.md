@@ -27,7 +27,8 @@ All figures are from one run of `.ci/run` on a clean clone of commit 251f547 (20
 schematic with junction areas and estimated wire loads. Rows on the startup bench are the worst of two
 fixed-seed mismatch samples at each corner. The corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C) and
 ff (1.89 V, 85 C). The sign-off verdict of that run was SIGNOFF OPEN: every failing item is on
-`signoff/pending`.
+`signoff/pending`. A second run of `.ci/run` on a clean clone of commit 5bc33d1, which changed only
+documents and the pending list, gave the same figures and verdict in 27 minutes.
 
 | Row | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- |
