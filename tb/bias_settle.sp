@@ -1,9 +1,7 @@
 grovedac bias wake-up from power-down with the array on VBN and VBC
 .param vdd=1.8
 .include ../spice/bias.sp
-.include ../spice/unary_cell.sp
-.include ../spice/trim_cell.sp
-.include ../spice/binary_cell.sp
+.include ../spice/unary_array.sp
 
 vdda VDDA 0 {vdd}
 vssa VSSA 0 0

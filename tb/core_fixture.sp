@@ -2,9 +2,7 @@
 .include ../spice/grovedac.sp
 .include ../spice/grovedac_core.sp
 .include ../spice/bias.sp
-.include ../spice/unary_cell.sp
-.include ../spice/trim_cell.sp
-.include ../spice/binary_cell.sp
+.include ../spice/unary_array.sp
 .include ../spice/switch_driver.sp
 .include ../spice/thermo_decoder.sp
 .include ../spice/clock_buffer.sp

@@ -5,9 +5,7 @@ grovedac calibration front end and comparator, one unary cell at trim 7 and 8 ag
 .include ../spice/cal_frontend.sp
 .include ../spice/strongarm.sp
 .include ../spice/bias.sp
-.include ../spice/unary_cell.sp
-.include ../spice/trim_cell.sp
-.include ../spice/binary_cell.sp
+.include ../spice/unary_array.sp
 
 .subckt inverter in out vdda vssa
 xp out in vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
