@@ -2,7 +2,7 @@ module grovedac_ctrl #(
     parameter int CELLS = 7,
     parameter int BITS = 4,
     parameter int COLD_WAIT = 16,
-    parameter int WARM_WAIT = 6
+    parameter int WARM_WAIT = 4
 ) (
     input  logic                   clk_cal,
     input  logic                   rst_n,

@@ -21,12 +21,12 @@ xcopy6 copy_drain IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=2.1 ad=0.1595 
 xcopy7 copy_drain IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=2.1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xcopy8 copy_drain IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=2.1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
-* pmos mirror, 1 to 2
+* pmos mirror, 1 to 2.017
 * l 4 keeps the copy within 0.5 to 1.6 percent (low) over the corners, although
 * the two drains sit up to 0.57 V apart at ss
 xmirror_input mirror_gate mirror_gate VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 20 uA, gm/ID 4.3 (tt), mirror_gate 0.6 V at ss
-xmirror_output1 VBN mirror_gate VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmirror_output2 VBN mirror_gate VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmirror_output1 VBN mirror_gate VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12.1 l=4 ad=3.51 as=3.51 pd=24.78 ps=24.78 $ 0.8 percent wide, which centres full scale on 1.28 mA at tt
+xmirror_output2 VBN mirror_gate VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12.1 l=4 ad=3.51 as=3.51 pd=24.78 ps=24.78
 
 * vbn diode, wide-swing like the array
 xcascode_vbn VBN VBC diode_drain VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -6,7 +6,7 @@ module ctrl_bench;
   localparam int BITS = 4;
   localparam real PERIOD = 50.0;
   localparam real COLD_LIMIT = 6700.0;
-  localparam real WARM_LIMIT = 455.0;
+  localparam real WARM_LIMIT = 400.0;
 
   logic clk_cal = 1'b0;
   logic clk_run = 1'b1;
