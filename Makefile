@@ -7,10 +7,11 @@ COSIM := $(BUILD)/cosim/grovedac_cosim.so
 BENCH := $(BUILD)/ctrl/ctrl_bench
 RESET := $(BUILD)/ctrl/ctrl_reset.vvp
 STIMULUS := $(BUILD)/stimulus/startup.txt
+LAYOUT := $(BUILD)/layout/unary_array.gds
 
-.PHONY: all typical tables stimulus cosim ctrl_bench ctrl_reset plots test check clean
+.PHONY: all typical tables stimulus cosim ctrl_bench ctrl_reset layout picture plots test check clean
 
-all: $(VENV) tables stimulus cosim $(BENCH) $(RESET)
+all: $(VENV) tables stimulus cosim $(BENCH) $(RESET) layout
 
 # the python packages that the project imports, in a venv of its own
 $(VENV):
@@ -47,6 +48,13 @@ $(BENCH): $(RTL) tb/ctrl_bench.sv
 $(RESET): $(RTL) tb/ctrl_reset.sv
 	mkdir -p $(BUILD)/ctrl
 	iverilog -g2012 -o $@ $(RTL) tb/ctrl_reset.sv
+
+# the drawn array; it takes a second, so it is always redrawn
+layout: | $(VENV)
+	$(PYTHON) layout/unary_array.py $(LAYOUT)
+
+picture: layout
+	klayout -zz -r layout/picture.py -rd GDS=$(LAYOUT) -rd PNG=doc/unary_array.png
 
 ctrl_bench: $(BENCH)
 	$(BENCH)

@@ -96,7 +96,8 @@ sky130A kit under `$PDK_ROOT`.
 | rtl/ | `grovedac_ctrl.sv`, its clock gate, and the d_cosim wrapper |
 | tb/ | ngspice benches and the controller's SystemVerilog benches |
 | python/grovedac/ | gm/ID, mismatch and delay tables, bench stimulus, waveform measurements |
-| signoff/ | the sign-off configuration, the copied limits and the pending list |
+| layout/ | the gdstk script that draws the unary array, and the script of its picture |
+| signoff/ | the sign-off configurations (the whole circuit, and the drawn array alone), the copied limits and the pending list |
 | doc/ | datasheet, design review, design notes |
 | tests/ | pytest of the measurement code, planted faults in `tests/faults/` |
 
@@ -104,7 +105,9 @@ sky130A kit under `$PDK_ROOT`.
 
 | Target | What it does |
 | --- | --- |
-| `make all` | gm/ID tables, bench stimulus, the Verilator library for d_cosim, the controller benches |
+| `make all` | gm/ID tables, bench stimulus, the Verilator library for d_cosim, the controller benches, the array layout |
+| `make layout` | `build/layout/unary_array.gds`, the drawn unary array |
+| `make picture` | `doc/unary_array.png` from that layout, through KLayout |
 | `make tables` | `build/tables/`: gm/ID of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, ss and ff, mismatch at tt, inverter delays |
 | `make ctrl_bench`, `make ctrl_reset` | the controller's Verilator bench and its Icarus reset test |
 | `make test` | pytest of the Python code |
