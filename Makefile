@@ -9,7 +9,7 @@ RESET := $(BUILD)/ctrl/ctrl_reset.vvp
 STIMULUS := $(BUILD)/stimulus/startup.txt
 LAYOUT := $(BUILD)/layout/unary_array.gds
 
-.PHONY: all typical tables stimulus cosim ctrl_bench ctrl_reset layout picture plots test check clean
+.PHONY: all typical startup_mismatch tables stimulus cosim ctrl_bench ctrl_reset layout picture plots test check clean
 
 all: $(VENV) tables stimulus cosim $(BENCH) $(RESET) layout
 
@@ -20,7 +20,11 @@ $(VENV):
 
 # the whole circuit at typical, with the controller in the loop
 typical: all
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/grovedac.toml startup --corner tt --samples 0
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/grovedac.toml startup --corner tt --samples 0 --out $(BUILD)/typical
+
+# the startup bench at five mismatch samples a corner, outside CI (15 runs of about 10 CPU minutes)
+startup_mismatch: all
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/grovedac.toml startup --samples 5 --out $(BUILD)/startup_mismatch
 
 tables: $(VENV)
 	cd python && $(PYTHON) -m grovedac.tables ../$(BUILD)/tables

@@ -30,12 +30,4 @@ xarray OUTP OUTN CAL REF UP1 UP2 UP3 UP4 UP5 UP6 UP7 UN1 UN2 UN3 UN4 UN5 UN6 UN7
 xfrontend REF CAL INTN REFEN INTRST VBN VBC VDDA VSSA cal_frontend
 xlatch CAL INTN STROBE CMP VDDA VSSA strongarm
 
-* wire est of the array: output rails, CAL and REF buses, bias lines
-cwireoutp OUTP VSSA 60f
-cwireoutn OUTN VSSA 60f
-cwirecal CAL VSSA 40f
-cwireref REF VSSA 40f
-cwirevbn VBN VSSA 100f
-cwirevbc VBC VSSA 70f
-
 .ends grovedac_core
