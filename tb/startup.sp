@@ -59,7 +59,7 @@ crdy rdy 0 5f
 xdut vdda 0 vddd 0 iref clk d7 d6 d5 d4 d3 d2 d1 d0 clk_cal rst_n en rdy outp outn grovedac
 
 .control
-save i(vloadp) v(rdy) v(vdda) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.trim6) v(xdut.trim7) v(xdut.trim8) v(xdut.trim9) v(xdut.trim10) v(xdut.trim11) v(xdut.trim12) v(xdut.trim13) v(xdut.trim14) v(xdut.trim15) v(xdut.trim16) v(xdut.trim17) v(xdut.trim18) v(xdut.trim19) v(xdut.trim20) v(xdut.trim21) v(xdut.trim22) v(xdut.trim23) v(xdut.trim24) v(xdut.trim25) v(xdut.trim26) v(xdut.trim27)
+save i(vloadp) v(rdy) v(vdda) v(clk_cal) v(xdut.xcore.cal) v(xdut.xcore.intn) v(xdut.strobe) v(xdut.cmp_b) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.trim6) v(xdut.trim7) v(xdut.trim8) v(xdut.trim9) v(xdut.trim10) v(xdut.trim11) v(xdut.trim12) v(xdut.trim13) v(xdut.trim14) v(xdut.trim15) v(xdut.trim16) v(xdut.trim17) v(xdut.trim18) v(xdut.trim19) v(xdut.trim20) v(xdut.trim21) v(xdut.trim22) v(xdut.trim23) v(xdut.trim24) v(xdut.trim25) v(xdut.trim26) v(xdut.trim27)
 tran 0.1n 8.1u 0 2n
 meas tran trim0 find v(xdut.trim0) at=6.95u
 meas tran trim1 find v(xdut.trim1) at=6.95u
@@ -92,7 +92,21 @@ meas tran trim27 find v(xdut.trim27) at=6.95u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat i(vloadp) v(rdy) v(vdda)
+wrdata decisions.dat v(clk_cal) v(xdut.xcore.cal) v(xdut.xcore.intn) v(xdut.strobe) v(xdut.cmp_b)
 echo trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 > trims.dat
 echo $&trim0 $&trim1 $&trim2 $&trim3 $&trim4 $&trim5 $&trim6 $&trim7 $&trim8 $&trim9 $&trim10 $&trim11 $&trim12 $&trim13 $&trim14 $&trim15 $&trim16 $&trim17 $&trim18 $&trim19 $&trim20 $&trim21 $&trim22 $&trim23 $&trim24 $&trim25 $&trim26 $&trim27 >> trims.dat
+
+* select and trim levels change only at CLK_CAL edges, so a 10 ns grid is enough for them
+set run = $curplot
+setplot new
+compose time start=0 stop=8.1u step=10n
+setscale time
+foreach cell 0 1 2 3 4 5 6
+let sel$cell = interpolate({$run}.v(xdut.sel$cell))
+end
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
+let trim$bit = interpolate({$run}.v(xdut.trim$bit))
+end
+wrdata search.dat sel0 sel1 sel2 sel3 sel4 sel5 sel6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27
 .endc
 .end

@@ -182,3 +182,137 @@ def test_carry_bench_on_exponential_steps(tmp_path):
     # a 1 LSB step settles to 0.5 LSB after tau ln 2
     assert figures["t_settle_ns"] == pytest.approx(tau * math.log(2) * 1e9, rel=0.02)
     assert figures["step_lsb"] == pytest.approx(1.0, abs=1e-3)
+
+
+def staircase(codes, first_sample, grid):
+    """Output of held codes that starts to move 0.25 ns after each CLK edge and arrives 0.3 ns later."""
+    edges = [stimulus.edge_time(first_sample + sample) for sample in range(len(codes))]
+    points, levels = [grid[0]], [codes[0] * 5e-6]
+    for edge, before, after in zip(edges[1:], codes, codes[1:]):
+        points += [edge + 0.25e-9, edge + 0.55e-9]
+        levels += [before * 5e-6, after * 5e-6]
+    points.append(grid[-1])
+    levels.append(codes[-1] * 5e-6)
+    return np.interp(grid, points, levels)
+
+
+def test_held_levels_end_before_the_edge(monkeypatch):
+    codes = [code for code in stimulus.STARTUP_STEPS for _ in range(stimulus.STARTUP_STEP_HOLD)]
+    first = stimulus.startup_steps_start()
+    start, stop = stimulus.edge_time(first) - 20e-9, stimulus.edge_time(first + len(codes)) + 5e-9
+
+    # an uneven grid, at most 0.5 ns apart, that steps over each edge from 0.15 ns ahead of it
+    time = start + np.cumsum(np.random.default_rng(1).uniform(0.1e-9, 0.5e-9, int((stop - start) / 0.1e-9)))
+    time = np.concatenate(([start], time[time < stop]))
+    for sample in range(1, len(codes)):
+        edge = stimulus.edge_time(first + sample)
+        time = np.sort(np.concatenate((time[(time < edge - 0.15e-9) | (time > edge + 0.35e-9)],
+                                       [edge - 0.15e-9, edge + 0.35e-9])))
+    assert np.max(np.diff(time)) < 0.501e-9
+    wave = {"time": time, "i(vloadp)": staircase(codes, first, time)}
+
+    def error():
+        levels = benches.held_levels(wave, "i(vloadp)", codes, stimulus.STARTUP_STEP_HOLD, first, periods=2)
+        return max(abs(levels[code] - code * 5e-6) for code in stimulus.STARTUP_STEPS) / 5e-6
+
+    assert error() < 1e-6
+    monkeypatch.setattr("grovedac.measure.HOLD_MARGIN", 0.0)
+    assert error() > 0.01
+
+
+def search_trace(folder, balance, flip=None, swap=None, strobes=None, drop=None):
+    """Waveforms of a calibration, one decision every four CLK_CAL cycles of 50 ns.
+
+    balance holds each cell's highest code below the reference; one trim step integrates to 60 mV.
+    flip is (cell, bit) whose CMP reads wrong, swap is (cell, bit) whose difference takes that of the next decision.
+    """
+    period, supply, start = 50e-9, 1.8, 1e-6
+    plan = []
+    for cell, need in enumerate(balance):
+        code = 0
+        for bit in range(3, -1, -1):
+            trial = code | 1 << bit
+            difference = (need + 0.5 - trial) * 60e-3
+            plan.append([cell, trial, difference, difference > 0])
+            if (cell, bit) == flip:
+                plan[-1][3] = not plan[-1][3]
+            if plan[-1][3]:
+                code = trial
+    if swap:
+        index = 4 * swap[0] + 3 - swap[1]
+        plan[index][2], plan[index + 1][2] = plan[index + 1][2], plan[index][2]
+    plan = plan[:strobes]
+
+    # clock and control nets as breakpoints, sampled on a 0.25 ns grid
+    end = start + (4 * len(plan) + 4) * period
+    edges = np.arange(0, end, period)
+    clock = [(edge + offset, level) for edge in edges for offset, level in
+             ((-0.05e-9, 0), (0.05e-9, supply), (period / 2 - 0.05e-9, supply), (period / 2 + 0.05e-9, 0))]
+    strobe, cmp_b, cal = [(0, 0)], [(0, supply)], [(0, 1.0)]
+    search = np.zeros((int(end / 10e-9) + 1, 1 + 7 + 28))
+    search[:, 0] = np.arange(len(search)) * 10e-9
+    trims = np.zeros(28)
+    for index, (cell, trial, difference, high) in enumerate(plan):
+        reset = start + 4 * index * period
+        strobe_at = reset + 3 * period
+        strobe += [(strobe_at + 0.1e-9, 0), (strobe_at + 0.2e-9, supply),
+                   (strobe_at + period + 0.1e-9, supply), (strobe_at + period + 0.2e-9, 0)]
+        level = 0 if high else supply
+        cmp_b += [(strobe_at + 0.4e-9, cmp_b[-1][1]), (strobe_at + 0.5e-9, level)]
+        cal += [(reset + 0.5e-9, cal[-1][1]), (reset + 1e-9, 1.0), (reset + period, 1.0),
+                (strobe_at, 1.0 + difference), (strobe_at + 0.3e-9, 1.0 + difference), (strobe_at + 1e-9, 1.1)]
+        trims[4 * cell:4 * cell + 4] = [(trial >> bit) & 1 for bit in range(4)]
+        held = search[:, 0] > reset + 0.5e-9
+        search[held, 1:] = 0
+        search[np.ix_(held, [1 + cell])] = supply
+        search[np.ix_(held, list(range(8, 36)))] = trims * supply
+    time = np.arange(0, end, 0.25e-9)
+    columns = {"v(clk_cal)": clock, "v(xdut.xcore.cal)": cal, "v(xdut.strobe)": strobe, "v(xdut.cmp_b)": cmp_b}
+    sampled = {name: np.interp(time, *zip(*points)) for name, points in columns.items()}
+    sampled["v(xdut.xcore.intn)"] = np.full_like(time, 1.0)
+    names = [name for name in ["v(clk_cal)", "v(xdut.xcore.cal)", "v(xdut.xcore.intn)", "v(xdut.strobe)",
+                               "v(xdut.cmp_b)"] if name != drop]
+    write_wrdata(folder / "decisions.dat", ["time"] + names, [time] + [sampled[name] for name in names])
+    write_wrdata(folder / "search.dat", ["time"] + [f"sel{cell}" for cell in range(7)] +
+                 [f"trim{bit}" for bit in range(28)], search.T)
+
+
+BALANCE = [7, 8, 6, 9, 7, 5, 10]
+
+
+def test_trace_of_a_clean_search(tmp_path):
+    search_trace(tmp_path, BALANCE)
+    decisions = benches.decision_trace(tmp_path)
+    assert [decision["code"] for decision in decisions[:4]] == [8, 4, 6, 7]
+    assert [decision["cell"] for decision in decisions] == [cell for cell in range(1, 8) for _ in range(4)]
+    figures = benches.trace_figures(decisions)
+    assert figures["decisions"] == 28
+    assert figures["decisions_wrong"] == 0
+    assert figures["order_breaks"] == 0
+    assert figures["decision_min_mv"] == pytest.approx(30.0, abs=0.5)
+    assert "decision_wrong_min_mv" not in figures
+
+
+def test_trace_catches_a_wrong_decision(tmp_path):
+    search_trace(tmp_path, BALANCE, flip=(4, 3))
+    figures = benches.trace_figures(benches.decision_trace(tmp_path))
+    assert figures["decisions_wrong"] == 1
+    assert figures["decision_wrong_min_mv"] == pytest.approx(30.0, abs=0.5)
+    assert figures["order_breaks"] == 0
+
+
+def test_trace_catches_a_broken_order(tmp_path):
+    search_trace(tmp_path, BALANCE, swap=(2, 2))
+    figures = benches.trace_figures(benches.decision_trace(tmp_path))
+    assert figures["order_breaks"] == 1
+
+
+@pytest.mark.parametrize("fault", [{"strobes": 27}, {"drop": "v(xdut.xcore.intn)"}, {"garble": True}])
+def test_trace_refuses_short_or_broken_records(tmp_path, fault):
+    search_trace(tmp_path, BALANCE, strobes=fault.get("strobes"), drop=fault.get("drop"))
+    if fault.get("garble"):
+        lines = (tmp_path / "decisions.dat").read_text().split("\n")
+        lines[500] = lines[500].replace("e", "x", 1)
+        (tmp_path / "decisions.dat").write_text("\n".join(lines))
+    with pytest.raises(MeasurementError):
+        benches.decision_trace(tmp_path)

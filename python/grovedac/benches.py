@@ -12,19 +12,30 @@ import numpy as np
 
 from grovedac import stimulus
 from grovedac.spice import SimulationError, read_columns
-from grovedac.measure import MeasurementError, boxcar, endpoint_inl, read_waveform, settle_time, window_average, worst
+from grovedac.measure import (HOLD_MARGIN, MeasurementError, boxcar, endpoint_inl, held_average, hold_end,
+                              read_waveform, rising_edges, settle_time, worst)
 
 I_LSB = 5e-6
+CELLS = 7
+TRIM_BITS = 4
+DECISIONS = CELLS * TRIM_BITS
+
+# five sigma of the StrongARM's offset at ff (4.2 mV), and under half of one trim step (46 mV at tt)
+DECISION_RESOLUTION = 20e-3
 
 
 def held_levels(wave, vector, codes, hold, first_sample=0, periods=1):
-    """Output averaged over the last whole CLK periods of each hold, by code (a code held twice keeps its last)."""
+    """Output averaged over whole CLK periods at the end of each hold, by code (a code held twice keeps its last)."""
     levels = {}
     for start in range(0, len(codes), hold):
-        sample = first_sample + start
-        stop = stimulus.edge_time(sample + hold)
-        levels[codes[start]] = window_average(wave["time"], wave[vector], stop - periods * stimulus.PERIOD, stop)
+        edge = stimulus.edge_time(first_sample + start + hold)
+        levels[codes[start]] = held_average(wave["time"], wave[vector], edge, periods * stimulus.PERIOD)
     return levels
+
+
+def next_change(codes, sample):
+    """First sample after the given one that takes another code, or the end of the sequence."""
+    return next((index for index in range(sample + 1, len(codes)) if codes[index] != codes[sample]), len(codes))
 
 
 def codes_figures(folder):
@@ -43,8 +54,8 @@ def codes_figures(folder):
 def carry_figures(folder):
     """Differential output after each 127/128 step, within the clock period that follows the edge.
 
-    The final value is the mean over the next whole period, which averages the feedthrough of the
-    re-clocking edge. One LSB is 2 I_LSB differentially.
+    The final value is the mean over the last whole period of the hold, which averages the feedthrough
+    of the re-clocking edge. One LSB is 2 I_LSB differentially.
     """
     wave = read_waveform(folder / "carry.dat", ["i(vloadp)", "i(vloadn)"])
     time, output = wave["time"], wave["i(vloadp)"] - wave["i(vloadn)"]
@@ -55,8 +66,8 @@ def carry_figures(folder):
         if codes[sample] == codes[sample - 1]:
             continue
         edge = stimulus.edge_time(sample)
-        final = window_average(time, output, edge + stimulus.PERIOD, edge + 2 * stimulus.PERIOD)
-        before = window_average(time, output, edge - stimulus.PERIOD, edge)
+        final = held_average(time, output, stimulus.edge_time(next_change(codes, sample)), stimulus.PERIOD)
+        before = held_average(time, output, edge, stimulus.PERIOD)
         inside = time <= edge + stimulus.PERIOD
         worst_time = max(worst_time, settle_time(time[inside], output[inside], edge, final, I_LSB))
         steps.append(abs(final - before) / (2 * I_LSB))
@@ -72,7 +83,7 @@ def startup_figures(folder):
 
     # settled full scale, taken just before the steps
     steps_at = stimulus.edge_time(stimulus.startup_steps_start())
-    full_scale = window_average(time, current, steps_at - 20 * stimulus.PERIOD, steps_at)
+    full_scale = held_average(time, current, steps_at, 20 * stimulus.PERIOD)
 
     # output averaged over one CLK period, so that clock feedthrough does not count as error
     ends, mean = boxcar(time, current, stimulus.PERIOD, stimulus.PERIOD / 10)
@@ -85,7 +96,7 @@ def startup_figures(folder):
         return time[window][high[0]]
 
     def enabled_time(start, stop):
-        cold = (ends >= start - stimulus.PERIOD / 10) & (ends <= stop)
+        cold = (ends >= start - stimulus.PERIOD / 10) & (ends <= hold_end(stop))
         settled = settle_time(ends[cold], mean[cold], start, full_scale, I_LSB)
         return max(settled, ready_time(start, stop) - start)
 
@@ -114,10 +125,109 @@ def startup_figures(folder):
         "inl_steps_lsb": abs(inl_worst),
         "fs_ua": full_scale * 1e6,
     }
-    for cell in range(7):
-        figures[f"code{cell + 1}"] = sum(bits[4 * cell + bit] << bit for bit in range(4))
+    for cell in range(CELLS):
+        figures[f"code{cell + 1}"] = sum(bits[TRIM_BITS * cell + bit] << bit for bit in range(TRIM_BITS))
         figures[f"cell{cell + 1}_lsb"] = cells[cell]
+    decisions = decision_trace(folder)
+    write_trace(folder / "decisions.txt", decisions)
+    figures.update(trace_figures(decisions))
     return figures
+
+
+def decision_trace(folder):
+    """Every search decision of the run: cell, trial code, V(CAL) - V(INTN) at the strobe and CMP as read.
+
+    CMP is 1 when the mirrored reference has charged CAL above INTN, that is, when the cell is weaker than
+    the reference. The controller sees CMP through its input inverter (cmp_b) and takes it at the CLK_CAL
+    edge after the strobe.
+    """
+    wave = read_waveform(folder / "decisions.dat", ["v(clk_cal)", "v(xdut.xcore.cal)", "v(xdut.xcore.intn)",
+                                                     "v(xdut.strobe)", "v(xdut.cmp_b)"])
+    search = read_waveform(folder / "search.dat", [f"sel{cell}" for cell in range(CELLS)] +
+                           [f"trim{bit}" for bit in range(DECISIONS)])
+    time, strobe = wave["time"], wave["v(xdut.strobe)"]
+    difference = wave["v(xdut.xcore.cal)"] - wave["v(xdut.xcore.intn)"]
+    high = float(np.max(wave["v(clk_cal)"]))
+    edges, _ = rising_edges(time, wave["v(clk_cal)"], high / 2)
+    strobes, firsts = rising_edges(time, strobe, high / 2)
+    if len(strobes) != DECISIONS:
+        raise MeasurementError(f"{len(strobes)} strobes in the run, {DECISIONS} expected")
+
+    decisions = []
+    for at, first in zip(strobes, firsts):
+        before, after = edges[edges <= at], edges[edges > at]
+        if len(before) < 2 or len(after) == 0:
+            raise MeasurementError(f"strobe at {at * 1e6:.4f} us lacks a CLK_CAL cycle before it or an edge after it")
+
+        # last point before STROBE leaves ground, ahead of the latch's kickback
+        low = np.nonzero(strobe[:first] < 0.1 * high)[0]
+        if len(low) == 0:
+            raise MeasurementError(f"STROBE never low before {at * 1e6:.4f} us")
+        cmp = np.interp(hold_end(after[0]), time, wave["v(xdut.cmp_b)"]) < high / 2
+        cell, code = trial(search, before[-2] + HOLD_MARGIN, hold_end(before[-1]), high)
+        decisions.append({"time": at, "cell": cell, "code": code, "difference": float(difference[low[-1]]),
+                          "cmp": bool(cmp)})
+
+    for cell in range(1, CELLS + 1):
+        count = sum(decision["cell"] == cell for decision in decisions)
+        if count != TRIM_BITS:
+            raise MeasurementError(f"cell {cell} has {count} decisions, {TRIM_BITS} expected")
+    return decisions
+
+
+def trial(search, start, stop, high):
+    """Selected cell (from 1) and its trim code, held between start and stop."""
+    inside = (search["time"] >= start) & (search["time"] <= stop)
+    if not np.any(inside):
+        raise MeasurementError(f"no select or trim sample between {start * 1e6:.4f} and {stop * 1e6:.4f} us")
+
+    def level(name):
+        values = search[name][inside]
+        if np.all(values > 0.75 * high):
+            return 1
+        if np.all(values < 0.25 * high):
+            return 0
+        raise MeasurementError(f"{name} is not held at a logic level between {start * 1e6:.4f} and {stop * 1e6:.4f} us")
+
+    selected = [cell for cell in range(CELLS) if level(f"sel{cell}")]
+    if len(selected) != 1:
+        raise MeasurementError(f"{len(selected)} cells selected between {start * 1e6:.4f} and {stop * 1e6:.4f} us")
+    cell = selected[0]
+    code = sum(level(f"trim{TRIM_BITS * cell + bit}") << bit for bit in range(TRIM_BITS))
+    return cell + 1, code
+
+
+def trace_figures(decisions):
+    """Decisions that disagree with their own integrated difference, and cells whose differences are out of order.
+
+    A higher trial code makes the cell stronger, so V(CAL) - V(INTN) must fall as the code rises.
+    """
+    wrong = [abs(decision["difference"]) for decision in decisions
+             if abs(decision["difference"]) > DECISION_RESOLUTION and decision["cmp"] != (decision["difference"] > 0)]
+    breaks = 0
+    for cell in {decision["cell"] for decision in decisions}:
+        ordered = sorted((decision["code"], decision["difference"]) for decision in decisions if decision["cell"] == cell)
+        codes = [code for code, _ in ordered]
+        differences = [difference for _, difference in ordered]
+        if len(set(codes)) < len(codes) or np.any(np.diff(differences) >= 0):
+            breaks += 1
+    figures = {
+        "decisions": len(decisions),
+        "decisions_wrong": len(wrong),
+        "decision_min_mv": min(abs(decision["difference"]) for decision in decisions) * 1e3,
+    }
+    if wrong:
+        figures["decision_wrong_min_mv"] = min(wrong) * 1e3
+    figures["order_breaks"] = breaks
+    return figures
+
+
+def write_trace(path, decisions):
+    with open(path, "w") as handle:
+        handle.write("time_us cell code cal_minus_intn_mv cmp\n")
+        for decision in decisions:
+            handle.write(f"{decision['time'] * 1e6:.4f} {decision['cell']} {decision['code']} "
+                         f"{decision['difference'] * 1e3:+.2f} {int(decision['cmp'])}\n")
 
 
 BENCHES = {"codes": codes_figures, "carry": carry_figures, "startup": startup_figures}

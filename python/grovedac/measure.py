@@ -11,6 +11,10 @@ class MeasurementError(ValueError):
     """A waveform that cannot give the figure asked of it."""
 
 
+# longer than the clock-to-output delay of the switches and of the controller's outputs
+HOLD_MARGIN = 1e-9
+
+
 def read_waveform(path, names):
     """Time and the named vectors of a wrdata file, checked for length, order and span."""
     try:
@@ -42,6 +46,35 @@ def window_average(time, values, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     levels = np.interp(points, time, values)
     return float(np.sum((levels[1:] + levels[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
+def hold_end(edge):
+    """Last instant at which a value held until a clock edge is read.
+
+    The outputs move 0.3 to 0.5 ns after the edge, and the simulator's last point ahead of an edge can
+    lie 0.5 ns early, so a window that ends on the edge takes in part of the ramp to the next value.
+    """
+    return edge - HOLD_MARGIN
+
+
+def held_window(edge, length):
+    """Window of the given length over a value held until edge."""
+    return hold_end(edge) - length, hold_end(edge)
+
+
+def held_average(time, values, edge, length):
+    """Mean over the last stretch of a hold that ends at edge."""
+    return window_average(time, values, *held_window(edge, length))
+
+
+def rising_edges(time, values, threshold):
+    """Times at which values rise through threshold, interpolated, and the index of the first point above."""
+    time = np.asarray(time)
+    values = np.asarray(values)
+    above = values >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    fraction = (threshold - values[index - 1]) / (values[index] - values[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1]), index
 
 
 def endpoint_inl(levels):
