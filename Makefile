@@ -80,3 +80,4 @@ clean:
 check: all
 	cd python && $(PYTHON) -m pytest -q ../tests
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
+	cd python && $(PYTHON) -m grovedac.runtimes $(addprefix ../$(BUILD)/signoff/,$(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))

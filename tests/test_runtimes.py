@@ -1,0 +1,38 @@
+import os
+
+import pytest
+
+from grovedac.runtimes import main, run_minutes
+
+
+def run(folder, path, start, seconds):
+    command = folder / (path + ".cmd")
+    command.parent.mkdir(parents=True, exist_ok=True)
+    command.write_text("ngspice -b run.sp\n")
+    log = folder / path
+    log.write_text("done\n")
+    os.utime(command, (start, start))
+    os.utime(log, (start + seconds, start + seconds))
+
+
+def test_minutes_by_bench(tmp_path):
+    run(tmp_path, "spec/startup/tt_sample_1/run.log", 1000, 600)
+    run(tmp_path, "spec/startup/tt_sample_1/post.log", 1600, 6)
+    run(tmp_path, "spec/codes/ss/run.log", 1000, 120)
+    run(tmp_path, "lvs/unary_array/netgen.log", 1000, 30)
+    groups = run_minutes(tmp_path)
+    assert groups["startup"] == [2, pytest.approx(10.1)]
+    assert groups["codes"] == [1, pytest.approx(2.0)]
+    assert groups["lvs/unary_array"] == [1, pytest.approx(0.5)]
+
+
+def test_unfinished_run_fails(tmp_path):
+    run(tmp_path, "spec/startup/tt/run.log", 1000, 60)
+    (tmp_path / "spec/startup/tt/run.log").unlink()
+    with pytest.raises(ValueError):
+        run_minutes(tmp_path)
+
+
+def test_missing_or_empty_folder_fails(tmp_path):
+    assert main([str(tmp_path / "absent")]) == 1
+    assert main([str(tmp_path)]) == 1
