@@ -23,7 +23,7 @@ def startup_plot(folder, out):
     figure, axes = plt.subplots(2, 1, figsize=(7, 4), sharex=True, height_ratios=[3, 1])
     axes[0].plot(ends * 1e6, mean * 1e3, linewidth=0.8)
     axes[0].set_ylabel("OUTP current (mA)")
-    axes[0].set_title("Cold start, unary steps, power-down and warm wake (tt)")
+    axes[0].set_title("Cold start, unary steps, power-down and warm wake (tt, mismatch sample 1)")
     axes[1].plot(wave["time"] * 1e6, wave["v(rdy)"], linewidth=0.8, color="tab:orange")
     axes[1].set_ylabel("RDY (V)")
     axes[1].set_xlabel("time (us)")
@@ -59,7 +59,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
     try:
-        startup_plot(args.run / "startup" / "tt", args.out / "startup_tt.png")
+        startup_plot(args.run / "startup" / "tt_sample_1", args.out / "startup_tt.png")
         static_error_plot(args.run / "codes" / "tt", args.out / "static_error_tt.png")
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
