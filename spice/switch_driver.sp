@@ -1,4 +1,4 @@
-.subckt switch_driver D CK CKP FORCE OP ON VDDA VSSA
+.subckt switch_driver D CK FORCE OP ON VDDA VSSA
 
 * Every PMOS is hvt. The plain pfet_01v8 at L=0.15 leaks about 48 nA/um at ff, 85 C (0.08 nA/um
 * for hvt), which across the twelve drivers alone would exceed the power-down budget.
@@ -22,11 +22,11 @@ xlpr RB SB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * the latch now and then resolved on the load asymmetry of its outputs instead of on D.
 xshort XS VDDA XR VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* precharge on CKP, also of the inner nodes so the decision has no memory of the last code
-xpcs SB CKP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 fF on CKP
-xpcr RB CKP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xpxs XS CKP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpxr XR CKP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* precharge, also of the inner nodes so the decision has no memory of the last code
+xpcs SB CK VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ with the tail, 5 fF on CK
+xpcr RB CK VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpxs XS CK VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpxr XR CK VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Each output is NAND(SB or RB, other output) with FORCE added, so it holds through precharge and an
 * output falls only once the other has risen past the NMOS threshold. Strong pull-ups and weak
