@@ -80,11 +80,40 @@ low side when the clock stops high, pulled the off branch down with the on branc
 differential was small and the load asymmetry of the output gates decided. It is now 4 um long,
 and a 1.6 us run after RDY shows no wrong sample (it showed 530 points below 1 mA before).
 
-Calibration result that depends on the solver
----------------------------------------------
+Decision lost to trapezoidal ringing
+------------------------------------
 
-The same mismatch sample at tt (seed 1) gave a unary spread of 0.53 LSB with ngspice's Sparse solver
-and 0.22 LSB with KLU, because two cells ended one or two trim codes apart. A decision whose
-integrated difference lies within the simulator's tolerance can go either way, so the spread of a
-single sample carries that uncertainty. The cause is not yet found: the search resolves 0.05 LSB by
-design, and the flipped decisions were larger than that. It stays open on the pending list.
+With ngspice's Sparse solver and plain trapezoidal integration, mismatch sample 1 at tt kept trim bit 3
+of cell 5 although CAL sat 125 mV below INTN at the strobe. CMP fell to 0 within 1 ns, then the
+StrongARM's outputs, their buffers and the SR latch rang in sign from one time point to the next while
+the steps grew, and a 1.2 ns step about 6 ns later flipped the latch. The cell ended three codes high
+and the unary spread read 0.53 LSB. KLU hid the fault in that sample, so a pass with one solver proved
+nothing. Every simulation now runs with ``xmu=0.49``, which damps the trapezoidal rule slightly. The
+same sample with Sparse and the damping kept all 28 decisions (code 6 for cell 5, spread 0.14 LSB),
+at about 4 percent more time points, where gear integration had doubled the run. On the array of
+this release, samples 1 and 2 at tt gave the same 28 decisions with KLU and with Sparse, none of them
+against the sign of its own integrated difference. The startup bench now traces every decision in
+CI.
+
+Hold windows ending on the clock edge
+-------------------------------------
+
+Each held code was averaged over the CLK periods that end on the edge at which the next code is taken.
+The simulator's last point before that edge can lie up to 0.5 ns early, and the interpolated ramp
+towards the next code then falls inside the window, so a figure moved with the time steps. The same
+28 decisions read a unary spread of 0.10, 0.14 and 0.39 LSB under three solver settings, and without
+mismatch cell 1 read 31.83 LSB. Every window now ends 1 ns before the edge that changes the code,
+which is longer than the clock-to-output delay, and a unit test holds the rule on a staircase with the
+real latency.
+
+Clock edge straddled by a time step
+-----------------------------------
+
+In one startup run at tt without mismatch the output took code 255 at the falling clock edge, 2.5 ns
+early, so cell 7 read 35.8 LSB and the spread 3.8 LSB. The saved nodes showed a single 0.5 ns time
+step across the falling edge of CLK and the data edge, with CK, the data and the latch nodes all
+moving inside it. The clock came from an XSPICE filesource, which sets no breakpoints. A one-off bench of one
+driver with a pulse clock and data edges from 0.1 ns before to 0.4 ns after the falling edge showed no
+wrong capture at tt, ss and ff, so the driver was kept. The startup bench now takes its clock from
+pulse sources, which set breakpoints, from 6.45 us on. Before that REF_EN parks CK and the cheaper
+table stays, because resolving every clock edge of the calibration tripled its time points.

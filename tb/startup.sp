@@ -21,15 +21,15 @@ vreference_supply reference_supply 0 {vdd}
 creference iref 0 1p
 
 * 200 MHz sample clock, stopped by the system in power-down, and the 20 MHz controller clock
-* A filesource sets no breakpoints, so a time step can straddle its edges. That is harmless while
-* REF_EN parks CK, but after RDY a step across a clock edge let the latches take the data of the
-* falling edge. From 6.45 us on the clock therefore comes from pulse sources, in series with the
-* table, one up to the power-down at 7.05 us and one from 7.255 us.
+* A filesource sets no breakpoints, so a time step can straddle its edges, and a step across a
+* falling edge where the data changed let the latches take the new code half a period early. While
+* the data steps (6.70 to 6.95 us) the clock therefore comes from a pulse source in series with the
+* table, which is low there. Elsewhere the data is held, and resolving every edge of the calibration
+* would triple its time points.
 aclock [%vd(clock_table_out 0)] clock_table
 .model clock_table filesource (file="$ROOT/build/stimulus/startup_clock.txt" amploffset=[0] amplscale=[{vdd}]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
-vclock_ready clock_pulses clock_table_out pulse(0 {vdd} 6.44995u 100p 100p 2.4n 5n 120)
-vclock_wake clock_source clock_pulses pulse(0 {vdd} 7.25495u 100p 100p 2.4n 5n)
+vclock_steps clock_source clock_table_out pulse(0 {vdd} 6.69995u 100p 100p 2.4n 5n 50)
 rclock clock_source clk 50
 vclock_cal clock_cal_source 0 pulse(0 {vddd} -0.05n 100p 100p 24.9n 50n)
 rclock_cal clock_cal_source clk_cal 50

@@ -27,7 +27,8 @@ STARTUP_STEP_HOLD = 4
 STARTUP_EN = 51e-9
 STARTUP_STEPS_AT = 6.75e-6
 STARTUP_SLEEP_AT = 7.001e-6
-STARTUP_CLOCK_TABLE_END = 6.45e-6
+STARTUP_CLOCK_PULSED = (6.70e-6, 6.95e-6)
+STARTUP_CLOCK_STOP = (7.05e-6, 7.25e-6)
 STARTUP_WAKE_AT = 7.301e-6
 STARTUP_END = 7.801e-6
 
@@ -86,13 +87,15 @@ def startup_sequence():
     return codes + [255] * (total - len(codes))
 
 
-def clock_table(end):
-    """Rows of a 0/1 clock with EDGE-wide ramps, rising at each edge_time, up to end."""
+def clock_table(end, gaps=()):
+    """Rows of a 0/1 clock with EDGE-wide ramps, rising at each edge_time; low through each gap."""
     rows = [(0.0, [0])]
     sample = 0
     while edge_time(sample) + PERIOD / 2 < end:
         rise, fall = edge_time(sample), edge_time(sample) + PERIOD / 2
         sample += 1
+        if any(start <= rise < stop for start, stop in gaps):
+            continue
         rows += [(rise - EDGE / 2, [0]), (rise + EDGE / 2, [1]), (fall - EDGE / 2, [1]), (fall + EDGE / 2, [0])]
     rows.append((end, [0]))
     return rows
@@ -143,7 +146,7 @@ def main(argv=None):
     args.out.mkdir(parents=True, exist_ok=True)
     for name, sequence in SEQUENCES.items():
         write_table(args.out / f"{name}.txt", sequence())
-    write_rows(args.out / "startup_clock.txt", clock_table(STARTUP_CLOCK_TABLE_END))
+    write_rows(args.out / "startup_clock.txt", clock_table(STARTUP_END, (STARTUP_CLOCK_PULSED, STARTUP_CLOCK_STOP)))
     return 0
 
 
