@@ -95,13 +95,13 @@ def startup_figures(folder):
             raise MeasurementError(f"RDY never rose between {after * 1e6:.3f} and {before * 1e6:.3f} us")
         return time[window][high[0]]
 
-    def enabled_time(start, stop):
-        cold = (ends >= start - stimulus.PERIOD / 10) & (ends <= hold_end(stop))
-        settled = settle_time(ends[cold], mean[cold], start, full_scale, I_LSB)
-        return max(settled, ready_time(start, stop) - start)
+    def enabled_times(start, stop):
+        """Output settled within 1 LSB of full scale, and RDY risen, both after start."""
+        span = (ends >= start - stimulus.PERIOD / 10) & (ends <= hold_end(stop))
+        return settle_time(ends[span], mean[span], start, full_scale, I_LSB), ready_time(start, stop) - start
 
-    cold = enabled_time(stimulus.STARTUP_EN, steps_at)
-    warm = enabled_time(stimulus.STARTUP_WAKE_AT, stimulus.STARTUP_END)
+    cold_settled, cold_ready = enabled_times(stimulus.STARTUP_EN, steps_at)
+    warm_settled, warm_ready = enabled_times(stimulus.STARTUP_WAKE_AT, stimulus.STARTUP_END)
 
     # unary cells from the steps of 32 codes
     first = stimulus.startup_steps_start()
@@ -119,8 +119,11 @@ def startup_figures(folder):
     except (SimulationError, KeyError) as error:
         raise MeasurementError(f"trim codes: {error}") from None
     figures = {
-        "t_cold_us": cold * 1e6,
-        "t_warm_ns": warm * 1e9,
+        "t_cold_us": max(cold_settled, cold_ready) * 1e6,
+        "t_warm_ns": max(warm_settled, warm_ready) * 1e9,
+        "warm_settled_ns": warm_settled * 1e9,
+        "warm_rdy_margin_ns": (warm_ready - warm_settled) * 1e9,
+        "cold_rdy_margin_ns": (cold_ready - cold_settled) * 1e9,
         "spread_lsb": max(cells) - min(cells),
         "inl_steps_lsb": abs(inl_worst),
         "fs_ua": full_scale * 1e6,
