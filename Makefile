@@ -8,7 +8,7 @@ BENCH := $(BUILD)/ctrl/ctrl_bench
 RESET := $(BUILD)/ctrl/ctrl_reset.vvp
 STIMULUS := $(BUILD)/stimulus/startup.txt
 
-.PHONY: all typical tables stimulus cosim ctrl_bench ctrl_reset plots test check clean
+.PHONY: all typical crossings tables stimulus cosim ctrl_bench ctrl_reset plots test check clean
 
 all: $(VENV) tables stimulus cosim $(BENCH) $(RESET)
 
@@ -20,6 +20,17 @@ $(VENV):
 # the whole circuit at typical, with the controller in the loop
 typical: all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/grovedac.toml startup --corner tt --samples 0
+
+# each block's shortest bench at the crossings of tb/crossings.toml, outside CI; the table
+# is written even when a row misses, and the target then fails
+CROSSINGS := slow_cold,fast_hot_low,slow_hot_low,slow_passives_low,fast_passives_high
+crossings: all
+	mkdir -p $(BUILD)/crossings
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim -j 2 tb/crossings.toml bias_settle array_dc driver_cross \
+		datapath frontend ref_match --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings/sim \
+		> $(BUILD)/crossings/sim.log 2>&1; status=$$?; \
+	$(PYTHON) tb/crossings_table.py $(BUILD)/crossings/sim/spec/values.csv $(BUILD)/crossings/table.rst \
+		&& exit $$status
 
 tables: $(VENV)
 	cd python && $(PYTHON) -m grovedac.tables ../$(BUILD)/tables

@@ -44,8 +44,13 @@ xfeed3 feed IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=2.1 ad=0.1595 as=0.1
 xfeed4 feed IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=2.1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xfeed_input feed feed VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
 xfeed_output VBC feed VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ 13.75 uA
-xvbc_stack1 VBC VBC vbc_middle VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=2.1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ two-high stack puts the units' drains 0.58 V up at ss, 0.15 V above vdsat
-xvbc_stack2 vbc_middle VBC VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=2.1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* The lower device of the stack is five units wide, so VBC leaves the binary cascodes 0.23 V
+* during calibration at ss, 85 C, 1.71 V, where the REF switch lowers each tail by about 45 mV.
+* With a one-unit stack they had 0.14 V, and a binary cell's current into REF moved 0.19 percent
+* from its current into OUTP. The units' drains then sit at their vdsat at ss, -40 C (0.44 V),
+* where the cascodes have 0.41 V.
+xvbc_stack1 VBC VBC vbc_middle VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=2.1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xvbc_stack2 vbc_middle VBC VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.75 l=2.1 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 
 * power-down
 xinverter_n PDb PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -3,13 +3,15 @@
 * mirror
 * REF is the diode gate, 0.82 V at ss, 1.71 V, and the ratio sigma is 0.19 percent
 * (192 tt_mm instances, the mismatch table's 4/4 row scales to 0.17 percent)
+* REF is left where the diode puts it. A mirror twice as wide lifted it 0.09 V, but left CAL
+* 85 mV of window at ff, so the binary cascodes get their room at ss, 85 C from VBC instead.
 xmirror_in source_in REF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=450 l=4.5 ad=130.5 as=130.5 pd=900.6 ps=900.6 $ 160 uA, gm/ID 7.1 (tt) and 8.8 (ss) at l 4, 20 pF on REF
 xmirror_out source_out REF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=450 l=4.5 ad=130.5 as=130.5 pd=900.6 ps=900.6
-xcascode_in REF casc source_in VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6 $ wide for a low vdsat, at ff it shares 0.58 V with the mirror
-xcascode_out CAL casc source_out VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
+xcascode_in REF casc source_in VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 ad=116 as=116 pd=800.6 ps=800.6 $ wide for a low vdsat, at ff it shares 0.58 V with the mirror and keeps CAL 179 mV of window at 1.71 V (146 mV at w=200)
+xcascode_out CAL casc source_out VDDA sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 ad=116 as=116 pd=800.6 ps=800.6
 
 * cascode gate bias
-xbias_diode casc casc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 10 uA, keeps the mirror 0.14 to 0.16 V above vdsat
+xbias_diode casc casc VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 10 uA, keeps the mirror 0.18 to 0.21 V above vdsat
 xbias_enable casc REFEN bias_drain VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_cascode bias_drain VBC bias_source VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias_unit bias_source VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w={wunit} l={lunit} ad={0.29*wunit} as={0.29*wunit} pd={2*wunit+0.58} ps={2*wunit+0.58} $ the array's unit

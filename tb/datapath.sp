@@ -1,18 +1,32 @@
 * datapath testbench: decoder, clock buffer and twelve switch drivers
 
 .param vdd=1.8
-* one array switch gate and its wire on each driver output
-.param sw_w=4 sw_l=0.15 c_wire=5f
 
 .include ../spice/thermo_decoder.sp
 .include ../spice/clock_buffer.sp
 .include ../spice/switch_driver.sp
 
-* supplies and switch bias
+* One unary switch pair and its calibration switch on each driver, the tail carrying the
+* cell's 160 uA. The wire is the longest run from the driver row to the switch row, taken as
+* the row's 200 um of minimum metal 2 in a bus at 0.3 um spacing: about 0.18 fF/um with both
+* neighbours and 0.125 ohm/sq (the kit's Magic tech file), so 36 fF and 180 ohm, split as a pi.
+.subckt switch_pair gate_p gate_n gate_c drain vssa
+cnear_p gate_p vssa 18f
+rwire_p gate_p far_p 180
+cfar_p far_p vssa 18f
+cnear_n gate_n vssa 18f
+rwire_n gate_n far_n 180
+cfar_n far_n vssa 18f
+xswitch_p drain far_p tail vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswitch_n drain far_n tail vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswitch_c drain gate_c tail vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+itail tail vssa 160u
+.ends switch_pair
+
+* supplies, switch drains at the mid-scale output (250 ohm x 0.64 mA)
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-vswd swd 0 1.5
-vsws sws 0 0.8
+vdrain drain 0 {vdd-0.16}
 
 * clock pin, 200 MHz, rising at 1 ns
 vclk clksrc 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
@@ -63,54 +77,19 @@ xdrvb2 b2 ckb2 vssa opb2 onb2 vdda vssa switch_driver
 xdrvb1 b1 ckb1 vssa opb1 onb1 vdda vssa switch_driver
 xdrvb0 b0 ckb0 vssa opb0 onb0 vdda vssa switch_driver
 
-xswopt7 swd opt7 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwopt7 opt7 vssa {c_wire}
-xswont7 swd ont7 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwont7 ont7 vssa {c_wire}
-xswopt6 swd opt6 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwopt6 opt6 vssa {c_wire}
-xswont6 swd ont6 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwont6 ont6 vssa {c_wire}
-xswopt5 swd opt5 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwopt5 opt5 vssa {c_wire}
-xswont5 swd ont5 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwont5 ont5 vssa {c_wire}
-xswopt4 swd opt4 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwopt4 opt4 vssa {c_wire}
-xswont4 swd ont4 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwont4 ont4 vssa {c_wire}
-xswopt3 swd opt3 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwopt3 opt3 vssa {c_wire}
-xswont3 swd ont3 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwont3 ont3 vssa {c_wire}
-xswopt2 swd opt2 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwopt2 opt2 vssa {c_wire}
-xswont2 swd ont2 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwont2 ont2 vssa {c_wire}
-xswopt1 swd opt1 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwopt1 opt1 vssa {c_wire}
-xswont1 swd ont1 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwont1 ont1 vssa {c_wire}
-xswopb4 swd opb4 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwopb4 opb4 vssa {c_wire}
-xswonb4 swd onb4 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwonb4 onb4 vssa {c_wire}
-xswopb3 swd opb3 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwopb3 opb3 vssa {c_wire}
-xswonb3 swd onb3 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwonb3 onb3 vssa {c_wire}
-xswopb2 swd opb2 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwopb2 opb2 vssa {c_wire}
-xswonb2 swd onb2 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwonb2 onb2 vssa {c_wire}
-xswopb1 swd opb1 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwopb1 opb1 vssa {c_wire}
-xswonb1 swd onb1 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwonb1 onb1 vssa {c_wire}
-xswopb0 swd opb0 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwopb0 opb0 vssa {c_wire}
-xswonb0 swd onb0 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwonb0 onb0 vssa {c_wire}
+xloadt7 opt7 ont7 vssa drain vssa switch_pair
+xloadt6 opt6 ont6 vssa drain vssa switch_pair
+xloadt5 opt5 ont5 vssa drain vssa switch_pair
+xloadt4 opt4 ont4 vssa drain vssa switch_pair
+xloadt3 opt3 ont3 vssa drain vssa switch_pair
+xloadt2 opt2 ont2 vssa drain vssa switch_pair
+xloadt1 opt1 ont1 vssa drain vssa switch_pair
+xloadb4 opb4 onb4 vssa drain vssa switch_pair
+xloadb3 opb3 onb3 vssa drain vssa switch_pair
+xloadb2 opb2 onb2 vssa drain vssa switch_pair
+xloadb1 opb1 onb1 vssa drain vssa switch_pair
+xloadb0 opb0 onb0 vssa drain vssa switch_pair
+
 
 .tran 5p 29n
 

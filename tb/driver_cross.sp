@@ -1,17 +1,31 @@
 * switch driver crossing testbench
 
 .param vdd=1.8
-* one array switch gate and its wire on each driver output
-.param sw_w=4 sw_l=0.15 c_wire=5f
 
 .include ../spice/clock_buffer.sp
 .include ../spice/switch_driver.sp
 
-* supplies and switch bias
+* One unary switch pair and its calibration switch on each driver, the tail carrying the
+* cell's 160 uA. The wire is the longest run from the driver row to the switch row, taken as
+* the row's 200 um of minimum metal 2 in a bus at 0.3 um spacing: about 0.18 fF/um with both
+* neighbours and 0.125 ohm/sq (the kit's Magic tech file), so 36 fF and 180 ohm, split as a pi.
+.subckt switch_pair gate_p gate_n gate_c drain vssa
+cnear_p gate_p vssa 18f
+rwire_p gate_p far_p 180
+cfar_p far_p vssa 18f
+cnear_n gate_n vssa 18f
+rwire_n gate_n far_n 180
+cfar_n far_n vssa 18f
+xswitch_p drain far_p tail vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswitch_n drain far_n tail vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswitch_c drain gate_c tail vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+itail tail vssa 160u
+.ends switch_pair
+
+* supplies, switch drains at the mid-scale output (250 ohm x 0.64 mA)
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-vswd swd 0 1.5
-vsws sws 0 0.8
+vdrain drain 0 {vdd-0.16}
 
 * clock pin, 200 MHz, rising at 1 ns
 vclk clksrc 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
@@ -27,10 +41,7 @@ vforce fsrc 0 pwl(0 0 41n 0 41.1n {vdd} 56n {vdd} 56.1n 0)
 rforce fsrc force 100
 
 xdut d ck force op on vdda vssa switch_driver
-xswp swd op sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-xswn swd on sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwp op vssa {c_wire}
-cwn on vssa {c_wire}
+xload op on force drain vssa switch_pair
 
 * the other eleven drivers on the clock, toggling with the same data
 xdrv1 d ck vssa op1 on1 vdda vssa switch_driver
@@ -44,50 +55,17 @@ xdrv8 d ck vssa op8 on8 vdda vssa switch_driver
 xdrv9 d ck vssa op9 on9 vdda vssa switch_driver
 xdrv10 d ck vssa op10 on10 vdda vssa switch_driver
 xdrv11 d ck vssa op11 on11 vdda vssa switch_driver
-xswop1 swd op1 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwop1 op1 vssa {c_wire}
-xswon1 swd on1 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwon1 on1 vssa {c_wire}
-xswop2 swd op2 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwop2 op2 vssa {c_wire}
-xswon2 swd on2 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwon2 on2 vssa {c_wire}
-xswop3 swd op3 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwop3 op3 vssa {c_wire}
-xswon3 swd on3 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwon3 on3 vssa {c_wire}
-xswop4 swd op4 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwop4 op4 vssa {c_wire}
-xswon4 swd on4 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwon4 on4 vssa {c_wire}
-xswop5 swd op5 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwop5 op5 vssa {c_wire}
-xswon5 swd on5 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwon5 on5 vssa {c_wire}
-xswop6 swd op6 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwop6 op6 vssa {c_wire}
-xswon6 swd on6 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwon6 on6 vssa {c_wire}
-xswop7 swd op7 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwop7 op7 vssa {c_wire}
-xswon7 swd on7 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwon7 on7 vssa {c_wire}
-xswop8 swd op8 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwop8 op8 vssa {c_wire}
-xswon8 swd on8 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwon8 on8 vssa {c_wire}
-xswop9 swd op9 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwop9 op9 vssa {c_wire}
-xswon9 swd on9 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwon9 on9 vssa {c_wire}
-xswop10 swd op10 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwop10 op10 vssa {c_wire}
-xswon10 swd on10 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwon10 on10 vssa {c_wire}
-xswop11 swd op11 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwop11 op11 vssa {c_wire}
-xswon11 swd on11 sws vssa sky130_fd_pr__nfet_01v8 w={sw_w} l={sw_l} ad={0.29*sw_w} as={0.29*sw_w} pd={2*sw_w+0.58} ps={2*sw_w+0.58}
-cwon11 on11 vssa {c_wire}
+xload1 op1 on1 vssa drain vssa switch_pair
+xload2 op2 on2 vssa drain vssa switch_pair
+xload3 op3 on3 vssa drain vssa switch_pair
+xload4 op4 on4 vssa drain vssa switch_pair
+xload5 op5 on5 vssa drain vssa switch_pair
+xload6 op6 on6 vssa drain vssa switch_pair
+xload7 op7 on7 vssa drain vssa switch_pair
+xload8 op8 on8 vssa drain vssa switch_pair
+xload9 op9 on9 vssa drain vssa switch_pair
+xload10 op10 on10 vssa drain vssa switch_pair
+xload11 op11 on11 vssa drain vssa switch_pair
 
 .tran 5p 58n
 

@@ -1,4 +1,4 @@
-grovedac calibration front end and comparator, one unary cell at trim 7 and 8 against the binary section
+grovedac calibration front end and comparator, one unary cell on each side of its balance
 .param vdd=1.8
 .param tenable=100n twait=800n tcycle=50n
 .param tdecision={tenable+twait}
@@ -12,37 +12,51 @@ xp out in vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xn out in vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 .ends inverter
 
+.subckt buffer in out vdda vssa
+xfirst in middle vdda vssa inverter
+xsecond middle out vdda vssa inverter
+.ends buffer
+
 vvdda vdda 0 {vdd}
 
-* bench reference, a pmos mirror into the pin
-iset reference_gate 0 10u
-xreference_in reference_gate reference_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreference_out iref reference_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bench reference, a plain source into the pin: behind the pmos mirror of the other benches
+* every point of the sweep falls back to gmin stepping, which costs minutes here
+ireference vdda iref 10u
 cpin iref 0 1p
 xbias iref 0 vbn vbc vdda 0 bias
 
 * controls, each from a source through 100 ohm and an inverter
-* REFEN and INTRST are high in the sweep and low when the transient starts
+* REFEN, INTRST and the select are high in the sweep, and the transient starts from REFEN
+* and the select low with INTRST high, so that no node floats in an operating point. INTRST
+* then stays high through the wait, as the controller holds it outside the search.
 vrefen refen_source 0 dc 0 pulse({vdd} 0 {tenable} 100p 100p 10u 20u)
 rrefen refen_source refen_in 100
 xrefen refen_in refen vdda 0 inverter
-xrefen_b refen refen_b vdda 0 inverter
-vintrst intrst_source 0 dc 0 pulse({vdd} 0 {tdecision} 100p 100p {tcycle-0.1n} {4*tcycle})
+vintrst intrst_source 0 dc 0 pulse(0 {vdd} {tdecision+tcycle} 100p 100p {3*tcycle-0.1n} {4*tcycle})
 rintrst intrst_source intrst_in 100
 xintrst intrst_in intrst vdda 0 inverter
 vstrobe strobe_source 0 pulse({vdd} 0 {tdecision+3*tcycle} 100p 100p {tcycle-0.1n} {4*tcycle})
 rstrobe strobe_source strobe_in 100
 xstrobe strobe_in strobe vdda 0 inverter
-vselect select_source 0 pulse({vdd} 0 {tdecision} 100p 100p 10u 20u)
+vselect select_source 0 dc 0 pulse({vdd} 0 {tdecision} 100p 100p 10u 20u)
 rselect select_source select_in 100
 xselect select_in select vdda 0 inverter
 xselect_b select select_b vdda 0 inverter
 
-* trim code 7 for the first decision and 8 for the second
-vtrim trim_source 0 pulse(0 {vdd} {tdecision+4*tcycle} 100p 100p 10u 20u)
-rtrim trim_source trim_in 100
-xtrim_low trim_in trim_low vdda 0 inverter
-xtrim_high trim_low trim_high vdda 0 inverter
+* trim bits of the cell under test, from the control section: the weak code for the first
+* decision and the strong code for the second
+vtrim0 trim0_source 0 pulse(0 0 {tdecision+4*tcycle} 100p 100p 10u 20u)
+vtrim1 trim1_source 0 pulse(0 0 {tdecision+4*tcycle} 100p 100p 10u 20u)
+vtrim2 trim2_source 0 pulse(0 0 {tdecision+4*tcycle} 100p 100p 10u 20u)
+vtrim3 trim3_source 0 pulse(0 0 {tdecision+4*tcycle} 100p 100p 10u 20u)
+rtrim0 trim0_source trim0_in 100
+rtrim1 trim1_source trim1_in 100
+rtrim2 trim2_source trim2_in 100
+rtrim3 trim3_source trim3_in 100
+xtrim0 trim0_in trim0 vdda 0 buffer
+xtrim1 trim1_in trim1 vdda 0 buffer
+xtrim2 trim2_in trim2 vdda 0 buffer
+xtrim3 trim3_in trim3 vdda 0 buffer
 
 * outputs
 rloadp vdda outp 250
@@ -50,10 +64,11 @@ cloadp outp 0 0.5p
 rloadn vdda outn 250
 cloadn outn 0 0.5p
 
-* reference bus and cell under test
-xbinary outp outn ref 0 0 0 0 0 refen_b refen_b refen_b refen_b refen_b refen vbn vbc vdda 0 binary_cell
-xunary outp outn cal tail 0 select_b select vbn vbc 0 unary_cell
-xtrim tail trim_low trim_low trim_low trim_high vbn vbc vdda 0 trim_cell
+* array: cell 1 on OUTN until it is selected onto CAL, the other cells on OUTN at trim
+* code 8, the binary section and extra LSB on REF
+xarray outp outn cal ref 0 0 0 0 0 0 0 select_b vdda vdda vdda vdda vdda vdda select 0 0 0 0 0 0
++ trim0 trim1 trim2 trim3 0 0 0 vdda 0 0 0 vdda 0 0 0 vdda 0 0 0 vdda 0 0 0 vdda 0 0 0 vdda
++ 0 0 0 0 0 0 0 0 0 0 refen vbn vbc vdda 0 unary_array
 cwire_ref ref 0 40f
 cwire_cal cal 0 40f
 
@@ -65,10 +80,19 @@ xload_p cmp_load cmp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xload_n cmp_load cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 .nodeset v(cmp)=0
 
-* probe copy, its CAL held by a source for the window and the mirror settling
-xprobe_binary outp outn probe_ref 0 0 0 0 0 refen_b refen_b refen_b refen_b refen_b refen vbn vbc vdda 0 binary_cell
-xprobe_unary outp outn probe_sink probe_tail 0 0 vdda vbn vbc 0 unary_cell
-xprobe_trim probe_tail 0 0 0 vdda vbn vbc vdda 0 trim_cell
+* probe copy, cell 1 always on CAL, CAL held by a source for the window, the balance and
+* the mirror settling
+vprobe_trim0 probe_trim0 0 0
+vprobe_trim1 probe_trim1 0 0
+vprobe_trim2 probe_trim2 0 0
+vprobe_trim3 probe_trim3 0 {vdd}
+rprobe_loadp vdda probe_outp 250
+rprobe_loadn vdda probe_outn 250
+xprobe_array probe_outp probe_outn probe_sink probe_ref 0 0 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda
++ vdda 0 0 0 0 0 0
++ probe_trim0 probe_trim1 probe_trim2 probe_trim3 0 0 0 vdda 0 0 0 vdda 0 0 0 vdda 0 0 0 vdda
++ 0 0 0 vdda 0 0 0 vdda
++ 0 0 0 0 0 0 0 0 0 0 refen vbn vbc vdda 0 unary_array
 vprobe_sink probe_cal probe_sink 0
 cwire_probe_ref probe_ref 0 40f
 xprobe probe_ref probe_cal probe_intn refen 0 vbn vbc vdda 0 cal_frontend
@@ -77,32 +101,135 @@ vprobe_cal probe_cal 0 1
 * the probe source current rings point to point under trapezoidal integration
 .option method=gear
 .csparam vdd={vdd}
-.csparam tenable={tenable}
 .csparam tdecision={tdecision}
 .csparam tcycle={tcycle}
 
 .control
+set supply = "$&vdd"
+let delay = tdecision + 4*tcycle
+set trim_delay = "$&delay"
+let stop = tdecision + 8*tcycle
+set tran_stop = "$&stop"
+set decision = "$&tdecision"
+set cycle = "$&tcycle"
+
+* reset level, REF with the binary section and extra LSB on it
+op
+let v_reset = v(probe_ref)
+set reset_level = "$&v_reset"
+let sweep_start = v_reset - 0.5
+let sweep_stop = v_reset + 0.5
+if sweep_start < 0
+  let sweep_start = 0
+end
+if sweep_stop > $supply
+  let sweep_stop = $supply
+end
+set sweep_start = "$&sweep_start"
+set sweep_stop = "$&sweep_stop"
+
 * window: CAL span over which the net current stays within 0.25 uA (0.05 LSB) of its value at the reset level
 save v(probe_ref) vprobe_cal#branch
-dc vprobe_cal 0 $&vdd 5m
+destroy all
+dc vprobe_cal $sweep_start $sweep_stop 5m
 let i_net = vprobe_cal#branch
-let v_reset = v(probe_ref)[0]
-meas dc i_at_reset find i_net at=$&v_reset
+meas dc i_at_reset find i_net at=$reset_level
 let i_change = abs(i_net - i_at_reset)
-meas dc v_low when i_change=0.25u fall=last to=$&v_reset
-meas dc v_high when i_change=0.25u rise=1 from=$&v_reset
+meas dc v_low when i_change=0.25u fall=last to=$reset_level
+meas dc v_high when i_change=0.25u rise=1 from=$reset_level
 let v_window_mv = 1000*(v_high - v_low)
 print v_window_mv
 
-alter @vrefen[dc] = $&vdd
-alter @vintrst[dc] = $&vdd
-alter vprobe_cal dc = $&v_reset
+* balance: net current at the reset level at trim codes 0 and 15, where a positive
+* current is a cell weaker than the mirrored reference
+alter vprobe_cal dc = $reset_level
+foreach bit 0 1 2 3
+  alter vprobe_trim$bit dc = 0
+end
+destroy all
+op
+let i_net = vprobe_cal#branch
+set net_low = "$&i_net"
+foreach bit 0 1 2 3
+  alter vprobe_trim$bit dc = $supply
+end
+destroy all
+op
+let i_net = vprobe_cal#branch
+set net_high = "$&i_net"
+
+* weak and strong codes nearest 0.5 uA either side of the balance, by interpolation, but
+* never within the comparator's offset budget of 0.25 uA (0.05 LSB)
+let step = ($net_low - $net_high)/15
+let balance = $net_low/step
+let code_weak = floor(balance - 0.5u/step + 0.5)
+if (balance - code_weak)*step < 0.25u
+  let code_weak = code_weak - 1
+end
+let code_strong = floor(balance + 0.5u/step + 0.5)
+if (code_strong - balance)*step < 0.25u
+  let code_strong = code_strong + 1
+end
+if code_weak < 0
+  let code_weak = 0
+end
+if code_strong > 15
+  let code_strong = 15
+end
+set balance = "$&balance"
+set code_weak = "$&code_weak"
+set code_strong = "$&code_strong"
+
+* the net current at each chosen code
+set side = weak
+foreach code $code_weak $code_strong
+  let remainder = $code
+  foreach bit 0 1 2 3
+    let level = $supply*(remainder - 2*floor(remainder/2))
+    let remainder = floor(remainder/2)
+    alter vprobe_trim$bit dc = $&level
+  end
+  destroy all
+  op
+  let i_net = 1e6*vprobe_cal#branch
+  set net_$side = "$&i_net"
+  set side = strong
+end
+let balance = $balance
+let code_weak = $code_weak
+let code_strong = $code_strong
+let weak_ua = $net_weak
+let strong_ua = -$net_strong
+print balance code_weak code_strong weak_ua strong_ua
+
+* the chosen codes onto the trim bits of the cell under test
+let weak_rest = code_weak
+let strong_rest = code_strong
+foreach bit 0 1 2 3
+  let weak$bit = $supply*(weak_rest - 2*floor(weak_rest/2))
+  let strong$bit = $supply*(strong_rest - 2*floor(strong_rest/2))
+  let weak_rest = floor(weak_rest/2)
+  let strong_rest = floor(strong_rest/2)
+end
+alter @vtrim0[pulse] = [ $&weak0 $&strong0 $trim_delay 100p 100p 10u 20u ]
+alter @vtrim1[pulse] = [ $&weak1 $&strong1 $trim_delay 100p 100p 10u 20u ]
+alter @vtrim2[pulse] = [ $&weak2 $&strong2 $trim_delay 100p 100p 10u 20u ]
+alter @vtrim3[pulse] = [ $&weak3 $&strong3 $trim_delay 100p 100p 10u 20u ]
+
+alter @vrefen[dc] = $supply
+alter @vselect[dc] = $supply
+alter vprobe_trim0 dc = 0
+alter vprobe_trim1 dc = 0
+alter vprobe_trim2 dc = 0
+alter vprobe_trim3 dc = $supply
 save v(cal) v(intn) v(ref) v(cmp) v(refen) vprobe_cal#branch vprobe_sink#branch
-let tstop = tdecision + 8*tcycle
-tran 0.1n $&tstop 0 1n
+destroy all
+tran 0.1n $tran_stop 0 1n
 
 * mirror output within 0.1 percent
-let vhalf = vdd/2
+let vhalf = $supply/2
+let tdecision = $decision
+let tcycle = $cycle
 meas tran t_refen when v(refen)=$&vhalf rise=1
 let i_mirror = vprobe_cal#branch + vprobe_sink#branch
 let t_final = tdecision - 1n
