@@ -9,7 +9,7 @@ RESET := $(BUILD)/ctrl/ctrl_reset.vvp
 STIMULUS := $(BUILD)/stimulus/startup.txt
 LAYOUT := $(BUILD)/layout/unary_array.gds
 
-.PHONY: all typical startup_mismatch tables stimulus cosim ctrl_bench ctrl_reset layout picture plots test check clean
+.PHONY: all typical startup_mismatch crossings tables stimulus cosim ctrl_bench ctrl_reset layout picture plots test check clean
 
 all: $(VENV) tables stimulus cosim $(BENCH) $(RESET) layout
 
@@ -25,6 +25,17 @@ typical: all
 # the startup bench at five mismatch samples a corner, outside CI (15 runs of about 10 CPU minutes)
 startup_mismatch: all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/grovedac.toml startup --samples 5 --out $(BUILD)/startup_mismatch
+
+# each block's shortest bench at the crossings of tb/crossings.toml, outside CI; the table
+# is written even when a row misses, and the target then fails
+CROSSINGS := slow_cold,fast_hot_low,slow_hot_low,slow_passives_low,fast_passives_high
+crossings: all
+	mkdir -p $(BUILD)/crossings
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim -j 2 tb/crossings.toml bias_settle array_dc driver_cross \
+		datapath frontend ref_match --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings/sim \
+		> $(BUILD)/crossings/sim.log 2>&1; status=$$?; \
+	$(PYTHON) tb/crossings_table.py $(BUILD)/crossings/sim/spec/values.csv $(BUILD)/crossings/table.rst \
+		&& exit $$status
 
 tables: $(VENV)
 	cd python && $(PYTHON) -m grovedac.tables ../$(BUILD)/tables
