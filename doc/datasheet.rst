@@ -7,9 +7,10 @@ loads of 250 ohm to VDDA. Seven unary cells carry the three MSBs and a binary se
 At every cold start an on-macro controller trims the seven unary cells against the binary section,
 and the trim codes survive power-down, so a warm wake-up needs only the bias to restart.
 
-This is the first cut. Every figure below is from the schematic with junction areas and estimated
-wire loads. The array is not drawn yet, and the real-number model is not built, so the static
-linearity over mismatch and the SFDR are not characterised yet.
+The current-source array is drawn, and every figure below is simulated with its extracted netlist
+and every other block on the schematic with junction areas and estimated wire loads. The
+real-number model is not built, so the static linearity over all codes and mismatch and the SFDR
+are not characterised yet.
 
 Pins
 ----
@@ -61,14 +62,16 @@ after EN, with CLK_CAL at 20 MHz. While the front end is on, the sample clock is
 macro, so the data path is idle during calibration and the output does not follow D until RDY.
 
 When EN falls the bias is removed at once, without the controller's clock, and RDY falls with it. The
-trim codes are kept. When EN rises again with valid codes, RDY rises six CLK_CAL cycles after the
-synchronised EN, 450 ns after EN at the slowest phase. Any low pulse on EN, however short, is caught
+trim codes are kept. When EN rises again with valid codes, RDY rises four CLK_CAL cycles after the
+synchronised EN, 350 ns after EN at the slowest phase, and after the output has settled within
+1 LSB. At a cold start the output follows D from the first CLK edge after RDY. Any low pulse on EN, however short, is caught
 and followed by a new bias wait, and a pulse during a calibration restarts it from the first cell.
 
 Characteristics
 ---------------
 
-Figures from the run of ``.ci/run`` on commit 251f547 named in the README, on the schematic. Where
+Figures from the run of ``.ci/run`` on commit ad653d4 named in the README, with the extracted
+array. Where
 mismatch applies, the worst of two fixed-seed samples a corner is given.
 
 .. list-table::
@@ -82,27 +85,27 @@ mismatch applies, the worst of two fixed-seed samples a corner is given.
      - Limit
    * - Full-scale current, code 255 less code 0
      - trims at mid code
-     - 1.270 mA
-     - 1.260 mA
-     - 1.281 mA
+     - 1.275 mA
+     - 1.264 mA
+     - 1.287 mA
      - 1.2544 to 1.3056 mA at tt
    * - Settled error against the endpoint line
      - 32 codes, trims at mid code
-     - 0.078 LSB
-     - 0.077 LSB
-     - 0.080 LSB
+     - 0.090 LSB
+     - 0.092 LSB
+     - 0.087 LSB
      - 0.5 LSB
    * - Endpoint INL at codes 0, 32 ... 224, 255
      - after calibration
-     - 0.12 LSB
-     - 0.06 LSB
+     - 0.16 LSB
+     - 0.19 LSB
      - 0.13 LSB
      - 0.75 LSB
    * - Spread of the seven unary cells
      - after calibration
-     - 0.22 LSB
-     - 0.14 LSB
-     - 0.29 LSB
+     - 0.15 LSB
+     - 0.13 LSB
+     - 0.11 LSB
      - 0.5 LSB
    * - Cold start, EN to output within 1 LSB and RDY
      - CLK_CAL 20 MHz
@@ -112,19 +115,19 @@ mismatch applies, the worst of two fixed-seed samples a corner is given.
      - 10 us
    * - Warm wake-up, EN to output within 1 LSB and RDY
      - EN 1 ns after a CLK_CAL edge
-     - 450.2 ns
-     - 450.2 ns
-     - 450.2 ns
+     - 350.2 ns
+     - 350.2 ns
+     - 350.2 ns
      - 500 ns
    * - Major-carry settling to 0.5 LSB
      - codes 127 and 128, differential
-     - 0.58 ns
-     - 0.69 ns
-     - 0.51 ns
+     - 0.64 ns
+     - 0.73 ns
+     - 0.52 ns
      - 3 ns
    * - Power, VDDA
      - 200 MS/s, full-scale tone near 19 MHz
-     - 3.03 mW
+     - 3.08 mW
      - not run
      - not run
      - 7.5 mW at tt
@@ -147,3 +150,7 @@ The plots are made by ``make plots`` from the waveforms of the run named in the 
 .. image:: startup_tt.png
 
 .. image:: static_error_tt.png
+
+The drawn unary array:
+
+.. image:: unary_array.png

@@ -15,10 +15,10 @@ Startup bench far over its time budget
 --------------------------------------
 
 The first startup run cost about 50 minutes at typical, about 47 time points each CLK period over
-9.5 us, against a budget of 10 minutes. XSPICE devices also cut trtol from 7 to 1. Three changes
-brought it down. The clock buffer parks CK while REF_EN is high, so the twelve latches are idle for the
-6.5 us of calibration (they drive nothing that the search reads). The bench stops CLK in power-down,
-as the system does. ``xtrtol=7`` restores the usual trtol.
+9.5 us. XSPICE devices also cut trtol from 7 to 1. The clock buffer now parks CK while REF_EN is
+high, the bench stops CLK in power-down as the system does, and ``xtrtol=7`` restores the usual
+trtol. With the extracted array the bench still takes 11 CPU minutes a run alone and 21.5 in CI,
+against 10, and the time points of each phase are given in the design notes.
 
 Bias cascode gate too high
 --------------------------
@@ -117,3 +117,12 @@ driver with a pulse clock and data edges from 0.1 ns before to 0.4 ns after the 
 wrong capture at tt, ss and ff, so the driver was kept. The startup bench now takes its clock from
 pulse sources, which set breakpoints, from 6.45 us on. Before that REF_EN parks CK and the cheaper
 table stays, because resolving every clock edge of the calibration tripled its time points.
+
+REF headroom at ss, 85 C, 1.71 V
+--------------------------------
+
+At ss, 85 C, 1.71 V a binary cell's current into REF differed from its current into OUTP by
+0.19 percent, because the REF switch lowered each binary tail by about 45 mV and left the cascodes
+0.14 V. Raising REF in the front end cost the CAL window at ff, so the lower device of the VBC stack
+was widened to five units instead, which gives the cascodes 0.23 V there (0.089 percent in the CI
+run). The wider front-end cascodes then kept the CAL window at ff, 85 C, 1.71 V above 150 mV.

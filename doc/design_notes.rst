@@ -1,34 +1,54 @@
 Design notes
 ============
 
-These notes give the reasons behind each block of the first cut. Sizes are quoted from the gm/ID and
-mismatch tables that ``make tables`` writes to ``build/tables``. The mismatch sigmas were measured
+These notes give the reasons behind each block. Sizes are quoted from the gm/ID and mismatch tables
+that ``make tables`` writes to ``build/tables``. The mismatch sigmas of single devices were measured
 while the blocks were sized, with 64 to 192 instances in one tt_mm sample. The block figures in the
-tables below come from the benches in ``tb/`` in the run of ``.ci/run`` on commit 251f547 that the
-README names, on the schematic. Figures of the whole circuit are in the README's table of results.
+tables below come from the benches in ``tb/`` in the run of ``.ci/run`` that the README names, with
+the unary array extracted from its layout and every other block on the schematic. Figures of the
+whole circuit are in the README's table of results.
 
 Array and bias
 --------------
 
 Every source of the array is one unit device, nfet_01v8 of W = 0.55 um and L = 2.1 um, carrying
 10 uA (2 LSB) at gm/ID 2.7. The unary, binary and extra-LSB sources and the bias diode therefore share
-one threshold shift at every corner. A unary cell is 15 units and a four-high stack (about 30.5 LSB),
-a binary cell of 1 LSB and the extra LSB are two-high stacks. The unit's current sigma is 1.44 percent
-(64 units, tt_mm), which gives 0.08 LSB on the 16 LSB cell and about 0.16 LSB on a unary cell against
-the 32 LSB reference. The trim reach of 15 steps of 0.2 LSB is about nine of those sigmas.
+one threshold shift at every corner. A unary cell is 15 units and a two-high stack (31 LSB), and its
+trim adds 7.5 steps of 0.13 LSB at mid code. A binary cell of 1 LSB and the extra LSB are two-high
+stacks. The unit's current sigma is 1.44 percent (64 units, tt_mm).
 
-The trim cell takes two units (20 uA) and splits them with 1 uA cascode fingers into bits of 1, 2, 4
-and 8 uA, with 5 uA always dumped. Separate long trim sources would have loaded VBN with about 70 fF a
-cell. Steering switches are sized for 4 uA per um so that the bits see equal drain voltages.
+The trim of each cell takes two units (20 uA) and splits them with 30 equal cascode fingers of
+0.67 uA into bits of 1, 2, 4 and 8 fingers, and the other 15 fingers are dumped. Separate small trim
+sources would have needed long narrow devices on VBN. The steering switches run near 2.7 uA per um,
+so that the bits see nearly equal drain voltages.
 
-The switches are nfet_01v8_lvt of L = 0.15 um, which holds TAIL near 0.84 V at ss, 1.71 V. With OUTP
-at 1.35 V the units, cascode and switch then keep 0.15, 0.16 and 0.40 V above their saturation
+The switches are nfet_01v8_lvt of L = 0.15 um, which holds the tail near 0.84 V at ss, 1.71 V. With
+OUTP at 1.35 V the units, cascode and switch then keep 0.15, 0.16 and 0.40 V above their saturation
 voltage. The CAL and REF switches copy the output switches, so that a cell sinks the same current into
 its calibration bus as into OUTP.
 
 The bias copies the 10 uA reference fourfold into a diode of four units, through an lvt PMOS mirror at
-L = 4 um, because 10 uA alone would charge the pin and the 1.3 pF of array gates too slowly. VBC comes
-from a two-high unit stack fed by an uncascoded copy of IREF, so the bias cannot rest at zero current.
+L = 4 um, because 10 uA alone would charge the pin and the array's gates too slowly. The mirror's
+outputs are 0.8 percent wider than its input, which centres full scale near 1.28 mA at tt (1.275 mA
+in the codes bench of the CI run, against 1.269 mA before the change in a run of that bench alone). VBC comes from a two-high stack
+fed by an uncascoded copy of IREF, so the bias cannot rest at zero current. The lower device of that
+stack is five units wide, which leaves the binary cascodes 0.23 V during calibration at ss, 85 C,
+1.71 V, where the REF switch lowers each binary tail by about 45 mV. With a one-unit stack they kept
+0.14 V, and a binary cell's current into REF moved 0.19 percent from its current into OUTP. At ss,
+-40 C the units' drains then sit at their saturation voltage (0.44 V) and the cascodes keep 0.41 V.
+
+Trim step and reach
+-------------------
+
+The step and reach were set from ``array_dc``, which measures each unary cell at trim codes 0 and 15
+against the binary section and the extra LSB, mirrored through the front end, with CAL held at the
+reset level. Over 30 mismatch samples at tt (210 cells, schematic array, run with ``signoff sim
+signoff/grovedac.toml array_dc`` while the step was chosen) a cell at mid code differed from the
+reference by 0.144 LSB (one sigma), with a mean of 0.026 LSB and a worst cell of 0.46 LSB. Without
+mismatch the corners lie within 0.04 LSB of each other. The 15 steps of 0.13 LSB reach 0.98 LSB each
+way, 6.8 sigma, where the architecture asks for at least 4.5 sigma plus the corner offset (0.68 LSB).
+A step of 0.13 LSB leaves at most 0.07 LSB of quantisation between a calibrated cell and the
+reference.
 
 .. list-table::
    :header-rows: 1
@@ -37,22 +57,80 @@ from a two-high unit stack fed by an uncascoded copy of IREF, so the bias cannot
      - tt
      - ss
      - ff
-   * - unary cell at trim 0000 (uA)
-     - 151.08
-     - 148.50
-     - 153.75
    * - trim step (uA)
-     - 0.988
-     - 0.966
-     - 1.009
-   * - balance code of a unary cell
-     - 7.29
-     - 7.32
-     - 7.30
+     - 0.671
+     - 0.656
+     - 0.685
+   * - balance code without mismatch
+     - 6.92
+     - 6.90
+     - 6.96
+   * - balance codes over 30 samples at tt
+     - 4.32 to 9.52
+     -
+     -
    * - VBN within 0.1 percent after PD (ns)
-     - 258
-     - 247
-     - 263
+     - 272
+     - 260
+     - 278
+
+The balance moved from code 7.25 to about 6.9 when the lower device of the VBC stack was widened,
+and the reach still spans more than 4.5 sigma on the low side. The 30 samples of the CI run, on the
+extracted array, balanced between codes 4.32 and 9.52.
+
+Layout of the array
+-------------------
+
+``layout/unary_array.py`` draws the block with gdstk and ``make layout`` writes
+``build/layout/unary_array.gds``. One unit device cell is placed by reference in an array of 18 by 12
+slots (6.3 by 1.4 um) with a ring of dummy columns and rows, whose gate, drain and source sit on VSSA.
+Every cell of the array, the seven unary cells and the binary section, takes two columns placed
+symmetrically about the array's centre, so all eight share one centroid, and a cell's trim units sit
+in its own columns. The cascodes (eight fingers of W = 4 um) and the trim fingers lie in a row beside
+the array, and the switches, steering and dump devices and the trim complements in a second row. The
+OUTP, OUTN and CAL switches of every unary cell are one template of two W = 4 um fingers, and every
+switch drain runs up to the buses, so OUTP and OUTN see alike. The buses run on met4, and straight met2
+tracks in each channel join the devices. Ports are labelled on metal in the top cell. The block is
+331 by 66 um (21,750 um2), set by the width of the switch row.
+
+.. image:: unary_array.png
+
+The extracted wiring of the array, from the netlist that ``signoff extract`` writes, is given below,
+each total including the coupling to other nets. VBN as a whole carries the gates of 152 units, the
+bias diode and the front end's unit, and ``vbn_settle`` holds it within 300 ns at every corner on the
+extracted array. OUTP and OUTN couple by 6.7 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring (fF)
+     - Of it to VSSA (fF)
+     - Schematic estimate before (fF)
+   * - VBN
+     - 108.5
+     - 96.3
+     - 100
+   * - VBC
+     - 148.8
+     - 65.9
+     - 70
+   * - OUTP
+     - 68.4
+     - 23.4
+     - 60
+   * - OUTN
+     - 68.0
+     - 23.4
+     - 60
+   * - CAL
+     - 60.0
+     - 11.2
+     - 40
+   * - REF
+     - 13.5
+     - 4.4
+     - 40
 
 Data path
 ---------
@@ -63,6 +141,11 @@ past the NMOS threshold, and strong pull-ups with weak series pull-downs put the
 near 0.85 VDDA, so both switches of a pair conduct through every transition (design review R9). FORCE
 holds both outputs low. Every PMOS of the data path is pfet_01v8_hvt, because the plain device leaks
 about 48 nA per um at ff, 85 C.
+
+The driver benches load every output with the real switch pair, nfet_01v8_lvt of W = 8 um, with the
+CAL switch on the same tail and 36 fF and 180 ohm of wire in a pi, the driver row's 200 um of
+minimum metal 2. With that load the clock-to-crossing delay is about 0.40 ns at tt and 0.56 ns at ss,
+where the plan allowed 0.2 ns for the switch, and carry settling stays near 0.7 ns.
 
 The thermometer decoder decodes D[7:5] with one gate a level, and the five binary bits pass through the
 same number of stages. The clock buffer is a NOR and a trunk driver. HOLD (REF_EN) parks CK high
@@ -76,13 +159,9 @@ during calibration, so the latches sit still while the front end integrates.
      - ss
      - ff
    * - OP/ON crossing (share of VDDA)
-     - 0.846
-     - 0.853
-     - 0.814
-   * - CK to crossing (ns)
-     - 0.222
-     - 0.294
-     - 0.210
+     - 0.811
+     - 0.820
+     - 0.779
    * - decoder delay (ns)
      - 0.271
      - 0.355
@@ -95,10 +174,13 @@ during calibration, so the latches sit still while the front end integrates.
 Calibration front end and comparator
 ------------------------------------
 
-The mirror is a wide-swing cascoded pair of pfet_01v8_lvt, 450 by 4.5 um, with 200 by 0.5 um
+The mirror is a wide-swing cascoded pair of pfet_01v8_lvt, 450 by 4.5 um, with 400 by 0.5 um
 cascodes. Its diode holds REF at 0.82 V at ss, -40 C, 1.71 V, which keeps the binary cascodes
 saturated (design review R7). The ratio sigma is 0.19 percent (3 by 64 tt_mm instances), 0.58 percent
-at 3 sigma against the budget of 1 percent (R8). The cascode gate comes from a small lvt diode fed by
+at 3 sigma against the budget of 1 percent (R8). The cascodes were doubled from 200 um, which
+lifted the CAL window at ff, 85 C, 1.71 V from 146 to 179 mV. REF was not raised for the binary
+cascodes' sake, because the diode's gate-source voltage moves only about 0.155 V between ss and ff: a
+mirror twice as wide lifted REF by 0.09 V but left CAL 85 mV of window at ff. The cascode gate comes from a small lvt diode fed by
 one array unit, and REF_EN gates that branch, so the front end draws nothing when it is off.
 
 CAL and INTN each carry a 22 by 22 um cap_mim_m3_1 (0.98 pF). INT_RST resets both to REF through
@@ -117,21 +199,17 @@ against 0.05 LSB.
      - ss
      - ff
    * - integration window on CAL (mV)
-     - 288.6
-     - 165.4
-     - 157.5
+     - 374.4
+     - 350.7
+     - 202.7
    * - mirror settled after REF_EN (ns)
-     - 144
-     - 129
-     - 188
-   * - REF level (V)
-     - 1.071
-     - 0.822
-     - 1.308
+     - 211
+     - 185
+     - 265
    * - binary cell into REF against OUTP, worst (percent)
-     - 0.016
-     - 0.039
-     - 0.010
+     - 0.033
+     - 0.064
+     - 0.025
 
 Controller
 ----------
@@ -141,8 +219,8 @@ on EN sets a sticky flag asynchronously, and RDY is gated by EN and by that flag
 even with CLK_CAL stopped. The flag is cleared one cycle after the registered RDY has fallen (state
 ACK) or when the synchronised EN returns in power-down, and is ignored for the two cycles that its
 synchroniser still shows the old value. A cold start waits sixteen cycles with REF_EN high and then
-runs 28 decisions of four cycles. A warm wake-up waits six cycles and raises RDY, about 450 ns after
-EN. The controller gates its own clock in power-down and after RDY, so only the two synchronisers
+runs 28 decisions of four cycles. A warm wake-up waits four cycles and raises RDY 300 to 350 ns after
+EN, depending on the phase of EN, once VBN has settled (``warm_rdy_order`` holds RDY behind the output). The controller gates its own clock in power-down and after RDY, so only the two synchronisers
 toggle. All outputs come from flip-flops.
 
 .. list-table::
@@ -170,12 +248,163 @@ Its ports are a 4-bit input and outputs of 12 and 28 bits, because the d_cosim s
 wider than 32 bits. Every output enters the analog through a transistor inverter of the size of the
 kit's hd inverters, and CMP leaves the SR latch into such an inverter's input.
 
-Crossings run outside the corners
----------------------------------
+Simulation time of the startup bench
+------------------------------------
 
-While the blocks were sized, some block benches were also run at crossings that the specification's ranges allow. At ss, 85 C,
-1.71 V the binary cells' current into REF differs from that into OUTP by 0.19 percent, against 0.1
-percent, because the unit's saturation voltage rises to 0.61 V there and calibration pushes the
-cascodes into triode. The driver crossing stayed between 0.81 and 0.87 VDDA at fs, 1.89 V, -40 C,
-ff, 1.71 V, 85 C, sf, 1.71 V, -40 C and fs, 1.71 V, 85 C. These runs are not complete for every block,
-so the crossings stay on the pending list.
+The startup bench runs the whole circuit for 7.8 us: 1,560 CLK periods, 28 decisions and a warm
+wake-up, on about 1,500 devices with the extracted array. The time points of mismatch sample 1 at tt in the CI run (23,297
+points) split by phase as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Span (us)
+     - Time points
+     - Points a 50 ns cycle
+   * - bias wait
+     - 0.05 to 0.85
+     - 1,859
+     - 116
+   * - search, 28 decisions
+     - 0.85 to 6.45
+     - 13,964
+     - 125
+   * - RDY to the steps
+     - 6.45 to 6.75
+     - 1,299
+     - 217
+   * - steps of 32 codes, pulse clock
+     - 6.75 to 7.00
+     - 2,223
+     - 443
+   * - power-down
+     - 7.00 to 7.30
+     - 799
+     - 133
+   * - warm wake-up
+     - 7.30 to 7.80
+     - 2,843
+     - 284
+
+A 1.25 us run with its ngspice statistics showed where the time goes. Device evaluation takes 73
+percent of it, and 29 percent of the time points are rejected and repeated. In the calibration the
+running CLK costs about a third of the points: with CLK held still the search took 55 points a cycle
+instead of 83, although REF_EN parks CK. CLK keeps running in the bench, because the system runs it.
+The controller's d_cosim events add the points at each CLK_CAL edge. Three changes cut the run
+without touching a tolerance: the power-down is 300 ns instead of 500, the warm wake-up window ends
+500 ns after EN, and each controller output driver is one device a side. A run alone took 11.2 CPU minutes at 18,777 points (tt, mismatch sample 1,
+before the pulse clock of the steps), and 21.5 minutes a run in CI, with eight simulations at once.
+Both are over the budget of 10, which stays on the pending list. Some runs spend far more points in
+the search than others: without mismatch at tt the four decisions of cell 4 cost about 4,000 extra
+time points, where the steps grow to about 0.18 ns and are rejected again and again, and the CI run's
+sample 1 took 125 points a cycle in the search against 89 in a run alone. The cause is not yet found.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench at crossings of process, temperature, supply and
+passives that the specification's ranges allow beyond the three corners (``tb/crossings.toml``). The
+table below is from its one run, made on the schematic array before the drawn array was put in place
+in the benches. It has not been repeated on the extracted array, which is on the pending list. Where
+a row was missed in an earlier run, the block was mended and the case kept as a project row:
+``ref_match_hot`` (ss, 85 C, 1.71 V, mended in the VBC stack) and ``cal_window_low_supply`` (ff,
+85 C, 1.71 V, mended with the wider front-end cascodes).
+
+.. list-table:: Block figures at the crossings (make crossings)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - slow_hot_low
+     - slow_passives_low
+     - fast_passives_high
+   * - vbn_settle (ns)
+     - at most 300
+     - 248.3
+     - 265.9
+     - 286.3
+     - 248.3
+     - 264.6
+   * - trim_centre_low
+     - at least 6
+     - 6.555
+     - 6.733
+     - 6.511
+     - 6.555
+     - 6.883
+   * - trim_centre_high
+     - at most 9
+     - 6.555
+     - 6.733
+     - 6.511
+     - 6.555
+     - 6.883
+   * - driver_crossing (VDDA)
+     - at least 0.6
+     - 0.82
+     - 0.7884
+     - 0.8309
+     - 0.82
+     - 0.7787
+   * - decoder_delay (ns)
+     - at most 1.5
+     - 0.3551
+     - 0.2739
+     - 0.3573
+     - 0.3551
+     - 0.2389
+   * - latch_skew (ps)
+     - at most 20
+     - 4.64
+     - 3.09
+     - 4.47
+     - 4.64
+     - 2.61
+   * - mirror_settle (ns)
+     - at most 800
+     - 163.8
+     - 229.6
+     - 192.3
+     - 163.9
+     - 249.7
+   * - cal_window (mV)
+     - at least 150
+     - 340
+     - 178.7
+     - 255.6
+     - 340
+     - 200.1
+   * - cal_decision_high
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - cal_decision_low
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ref_match (%)
+     - at most 0.1
+     - 0.06255
+     - 0.04272
+     - 0.08716
+     - 0.06255
+     - 0.02536
+
+Longer mismatch run
+-------------------
+
+``make startup_mismatch`` runs the startup bench at five mismatch samples a corner. It has not been
+run for this release, so the spread, unary INL, decision trace and full scale over five samples are
+not recorded. The six startup runs of the CI run, two mismatch samples at each corner, read full
+scale (``startup.fs_ua``, code 255 less zero current) of 1.272 to 1.312 mA, against 1.275 mA in the
+codes bench at tt without mismatch. Six samples over three corners give no sigma worth quoting, so
+the sigma of full scale over samples waits for the longer run.

@@ -2,7 +2,8 @@ Design review
 =============
 
 The architecture was reviewed before any design work, by reading it against the specification and working
-concrete cases through it. A second reading added cases S1 to S3. Each finding below gives the
+concrete cases through it. A second reading added cases S1 to S3. After the first cut landed, its netlists and waveforms were
+read and the changed plan reviewed again, which added R11 to R16. Each finding below gives the
 failing case, its severity, the fix, the test or run that covers it and its status in the run named
 in the README's table of results.
 
@@ -51,7 +52,7 @@ in the README's table of results.
        1 LSB on each unary cell.
      - high
      - One unit device for every source of the array. A smaller source is a series stack of units.
-     - ``static_error`` at every corner, trims at mid code (met, 0.080 LSB worst).
+     - ``static_error`` at every corner, trims at mid code (met, 0.092 LSB worst).
    * - R6
      - REF_EN rising with the first decision leaves the mirror unsettled, so the MSB of cell 1 is
        always cleared.
@@ -59,14 +60,14 @@ in the README's table of results.
      - REF_EN and the extra LSB rise with the bias wait and stay on through all 28 decisions. The
        bias wait is sixteen CLK_CAL cycles.
      - ``ctrl_bench`` checks REF_EN at every strobe (met). ``unary_agree`` and ``unary_inl`` on the
-       startup bench at every corner with mismatch (met, 0.29 and 0.13 LSB worst).
+       startup bench at every corner with mismatch (met, 0.15 and 0.19 LSB worst).
    * - R7
      - A plain pfet_01v8 diode puts REF near 0.3 V at ss, -40 C, so the binary cascodes leave
        saturation during calibration only.
      - high
      - The mirror is pfet_01v8_lvt. Each binary cell's current into REF equals its current into OUTP
        within 0.1 percent.
-     - ``ref_match`` at every corner (met, 0.039 percent worst).
+     - ``ref_match`` at every corner (met, 0.064 percent worst, and 0.089 percent at ss, 85 C, 1.71 V).
    * - R8
      - A 0.4 percent mirror budget needs 11 to 55 pF of mirror gate, which cannot settle in the
        bias wait.
@@ -78,27 +79,28 @@ in the README's table of results.
        a glitch larger than the major-carry step.
      - medium
      - The driver crossing sits at 0.6 VDDA or above.
-     - ``driver_crossing`` and ``carry_settle`` at every corner (met, 0.81 VDDA and 0.69 ns worst).
+     - ``driver_crossing`` and ``carry_settle`` at every corner (met, 0.78 VDDA and 0.73 ns worst).
    * - R10
      - The startup bench may take 10 to 25 minutes a run.
      - medium
      - Save only the nodes that figures need, budget 10 minutes a run, record the time.
-     - Wall time of each bench in the README. The startup bench takes 13.5 to 17.5 minutes a run,
-       over the budget, and stays on the pending list.
+     - CPU minutes of each bench in the README. The startup bench takes 21.5 CPU minutes a run in
+       CI, over the budget, and stays on the pending list (see R14).
    * - S1
      - CMP stuck at 1 ends every search at code 15. The raw spread of the cells still passes
        ``unary_agree``, and the model runs its own search, so no row sees the 1.3 LSB INL.
      - high
      - A row on the transistor search's own result: endpoint INL at codes 0, 32 ... 224 and 255 from
        the startup bench.
-     - ``unary_inl`` at every corner with mismatch (met, 0.13 LSB worst).
+     - ``unary_inl`` at every corner with mismatch (met, 0.19 LSB worst).
    * - S2
      - After a warm wake-up RDY waits for the sixteen-cycle bias wait, about 0.95 us, while
        ``t_warm_ns`` times only the output.
      - high
-     - A warm wait of six CLK_CAL cycles, so RDY rises within 450 ns of EN. ``t_warm_ns`` ends at the
+     - A warm wait of four CLK_CAL cycles, so RDY rises within 350 ns of EN. ``t_warm_ns`` ends at the
        later of RDY rising and the output settling.
-     - ``ctrl_bench`` (RDY within 455 ns of EN, met) and ``warm_wake`` (met, 450.2 ns).
+     - ``ctrl_bench`` (RDY within 400 ns of EN, met) and ``warm_wake`` (met, 350.2 ns). The warm wait
+       is now four cycles, and ``warm_rdy_order`` holds RDY behind the settled output (met).
    * - S3
      - With CLK_CAL stopped through power-down, RDY stays high with the bias off and rises early at
        the next wake-up.
@@ -106,3 +108,51 @@ in the README's table of results.
      - RDY is gated by EN and by the sticky flag, and the flag is cleared only after the registered
        RDY has fallen.
      - ``ctrl_bench`` with CLK_CAL stopped in power-down, restarted before and after EN (met).
+   * - R11
+     - tt, mismatch sample 1, Sparse solver and trapezoidal integration: after cell 5's decision at
+       trial code 8 the latch nodes ring in sign from one time point to the next, a 1.2 ns step flips
+       the decided latch, and the cell ends three codes high (spread 0.53 LSB).
+     - high
+     - Every simulation uses damped trapezoidal integration (``xmu=0.49``), chosen by comparing runs
+       with both solvers. The startup bench traces every decision against the sign of its own
+       integrated difference.
+     - The failing sample repeated with Sparse and the damping kept all 28 decisions. On this
+       release samples 1 and 2 at tt made the same 28 decisions with KLU and with Sparse.
+       ``decisions_wrong`` and ``decision_order`` at every corner and sample (met at every corner and sample, 0 and 0).
+   * - R12
+     - Hold windows ended on the edge that takes the next code, so the interpolated ramp fell inside
+       and the same decisions read 0.10, 0.14 and 0.39 LSB of spread.
+     - high
+     - Every hold window ends 1 ns before the edge that changes the code.
+     - Unit test on a staircase with the real latency on a coarse grid (met). Every row re-measured
+       in the run named in the README.
+   * - R13
+     - A 0.2 LSB trim step gives 0.27 LSB of unary spread with ideal decisions, and a 0.1 LSB step
+       reaches only 4.4 sigma.
+     - medium
+     - 30 fingers of 0.67 uA, a step of 0.13 LSB and a reach of 0.98 LSB each way, set from 30
+       mismatch samples of ``array_dc`` (0.144 LSB sigma of a cell against the reference).
+     - ``trim_reach_low`` and ``trim_reach_high`` with 30 samples at tt, ``trim_centre_low`` and
+       ``trim_centre_high`` at every corner (met, codes 4.32 to 9.52 over 30 samples and 6.90 to 6.96 at the corners).
+   * - R14
+     - The startup bench took 13.5 to 17.5 minutes a run on one machine and 3.4 on another, and the
+       model, its fault, the extracted array and the flow follow, so a 2-core machine would run CI
+       for about 75 minutes before them.
+     - high
+     - Budget in CPU minutes over every run, faults included: startup 10 a run, CI 150 in all. The
+       startup_tt row is dropped. The time points of each phase were counted before anything was
+       changed.
+     - CPU minutes of each bench in the README, from the CI run (not met: startup 21.5 CPU minutes a run and 171 in all, pending).
+   * - R15
+     - With a reach of 1 LSB each way, a doubled extra LSB is trimmed out to about 0.85 LSB of INL,
+       too close to the limit to be a reliable fault.
+     - medium
+     - The circuit fault is one unit left out of the 16 LSB binary cell, about 1.5 LSB of INL.
+     - Not built: it waits for the model and ``inl_cal`` (pending).
+   * - R16
+     - A fixed seed draws other values in another deck, so decisions cannot be predicted from the
+       DC bench of the same sample.
+     - medium
+     - Decisions are judged only against the integrated difference of their own run, and the model is
+       compared with the transistors only without mismatch.
+     - The decision trace on the startup bench (met). ``model_agree`` is not built (pending).

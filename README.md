@@ -9,10 +9,10 @@ integrating MIM capacitor and a StrongARM latch. The codes survive power-down, s
 only restarts the bias.
 
 ```
- IREF 10uA ─► bias ──VBN,VBC──────────────┬───────────────┬──────────────┐
-                                          │               │              │
- D[7:0] ─► thermo_decoder ─7+5─► switch_driver x12 ─► unary_cell x7   binary_cell ──► OUTP
- CLK ──► clock_buffer ─────────────┘      (latch)       + trim_cell x7   + extra LSB ──► OUTN
+ IREF 10uA ─► bias ──VBN,VBC──────────────┬──────────────────────────────┐
+                                          │                              │
+ D[7:0] ─► thermo_decoder ─7+5─► switch_driver x12 ─► unary_array: 7 unary cells with trim,
+ CLK ──► clock_buffer ─────────────┘      (latch)       binary section, extra LSB ──► OUTP, OUTN
                                                              │ CAL            │ REF
                                                cal_frontend (PMOS mirror, MIM, reset)
                                                              │ CAL, INTN
@@ -21,52 +21,68 @@ only restarts the bias.
                         ─► PD, SEL[6:0], REF_EN, INT_RST, STROBE, TRIM[27:0], RDY
 ```
 
+The current-source array is drawn (`layout/unary_array.py`), and every bench that holds it
+simulates its extracted netlist. The other blocks are simulated as schematics with junction areas
+and estimated wire loads.
+
 ## Results
 
-All figures are from one run of `.ci/run` on a clean clone of commit 251f547 (2026-12-22), on the
-schematic with junction areas and estimated wire loads. Rows on the startup bench are the worst of two
-fixed-seed mismatch samples at each corner. The corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C) and
-ff (1.89 V, 85 C). The sign-off verdict of that run was SIGNOFF OPEN: every failing item is on
-`signoff/pending`. A second run of `.ci/run` on a clean clone of commit 5bc33d1, which changed only
-documents and the pending list, gave the same figures and verdict in 27 minutes.
+All figures are from one run of `.ci/run` on a clean clone of commit ad653d4 (2026-12-22), with the
+unary array extracted from its layout (C only) and every other block on the schematic with junction
+areas and estimated wire loads. Rows on the startup bench are the worst of two fixed-seed mismatch
+samples at each corner, and `trim_reach_low` and `trim_reach_high` the worst of 30 samples at tt. The
+corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C) and ff (1.89 V, 85 C); `ref_match_hot` runs at ss,
+85 C, 1.71 V and `cal_window_low_supply` at ff, 85 C, 1.71 V. The verdict of that run was SIGNOFF OPEN
+for grovedac, with every failing item on `signoff/pending`, and SIGNOFF PASS for unary_array (zero
+DRC errors in KLayout and Magic, an LVS match, its two rows met at every corner, and the strapped unit
+caught by LVS). Both planted faults of grovedac were caught.
 
 | Row | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- |
-| cold_start | startup.t_cold_us | at most 10 us | 6.555 | 6.559 | 6.555 |
-| unary_agree | startup.spread_lsb | at most 0.5 LSB | 0.2218 | 0.1442 | 0.2937 |
-| warm_wake | startup.t_warm_ns | at most 500 ns | 450.2 | 450.2 | 450.2 |
-| unary_inl | startup.inl_steps_lsb | at most 0.75 LSB | 0.1186 | 0.063 | 0.1306 |
-| startup_tt | startup.t_cold_us | at most 10 us | 6.555 |  |  |
-| carry_settle | carry.t_settle_ns | at most 3 ns | 0.5802 | 0.6899 | 0.5051 |
-| static_error | codes.err_lsb | at most 0.5 LSB | 0.0782 | 0.07651 | 0.07993 |
-| full_scale | codes.fs_ma | 1.2544 to 1.3056 mA | 1.27 | 1.26 | 1.281 |
-| power | power.power_mw | at most 7.5 mW | 3.029 |  |  |
-| pd_current | pdown.i_pd_ua | at most 5 uA |  |  | 0.2408 |
-| ctrl_bench | ctrl_bench.failures | at most 0  | 0 |  |  |
-| ctrl_reset | ctrl_reset.unknown_outputs | at most 0  | 0 |  |  |
-| driver_crossing | driver_cross.cross_frac | at least 0.6 VDDA | 0.8459 | 0.8526 | 0.8135 |
-| ref_match | ref_match.ref_err_pct | at most 0.1 % | 0.01588 | 0.03879 | 0.00976 |
-| vbn_settle | bias_settle.t_vbn_ns | at most 300 ns | 258 | 247.2 | 262.7 |
-| trim_centre | array_dc.balance_code | 1 to 14  | 7.293 | 7.319 | 7.3 |
-| decoder_delay | datapath.t_dec_ns | at most 1.5 ns | 0.2713 | 0.3551 | 0.2389 |
-| latch_skew | datapath.skew_ps | at most 20 ps | 3.46 | 4.63 | 2.6 |
-| mirror_settle | frontend.t_mirror_ns | at most 800 ns | 143.8 | 129.2 | 188.1 |
-| cal_window | frontend.v_window_mv | at least 150 mV | 288.6 | 165.4 | 157.5 |
-| cal_decision_high | frontend.cmp_pos | at least 1  | 1 | 1 | 1 |
-| cal_decision_low | frontend.cmp_neg | at most 0  | 0 | 0 | 0 |
+| cold_start | startup.t_cold_us | at most 10 us | 6.555 | 6.555 | 6.559 |
+| unary_agree | startup.spread_lsb | at most 0.5 LSB | 0.1495 | 0.1277 | 0.1129 |
+| warm_wake | startup.t_warm_ns | at most 500 ns | 350.2 | 350.2 | 350.2 |
+| carry_settle | carry.t_settle_ns | at most 3 ns | 0.6378 | 0.7293 | 0.5196 |
+| static_error | codes.err_lsb | at most 0.5 LSB | 0.08997 | 0.09246 | 0.08715 |
+| full_scale | codes.fs_ma | 1.2544 to 1.3056 mA | 1.275 |  |  |
+| power | power.power_mw | at most 7.5 mW | 3.084 |  |  |
+| pd_current | pdown.i_pd_ua | at most 5 uA |  |  | 0.2401 |
+| ctrl_bench | ctrl_bench.failures | at most 0 | 0 |  |  |
+| ctrl_reset | ctrl_reset.unknown_outputs | at most 0 | 0 |  |  |
+| decisions_wrong | startup.decisions_wrong | at most 0 | 0 | 0 | 0 |
+| decision_order | startup.order_breaks | at most 0 | 0 | 0 | 0 |
+| decision_margin | startup.decision_min_mv | printed, smallest of the run (mV) | 1.198 | 0.387 | 0.105 |
+| warm_rdy_order | startup.warm_rdy_margin_ns | at least 0 ns | 79.27 | 90.84 | 72.93 |
+| unary_inl | startup.inl_steps_lsb | at most 0.75 LSB | 0.1637 | 0.1899 | 0.1272 |
+| driver_crossing | driver_cross.cross_frac | at least 0.6 VDDA | 0.8107 | 0.8199 | 0.7787 |
+| ref_match | ref_match.ref_err_pct | at most 0.1 % | 0.0334 | 0.06444 | 0.02482 |
+| ref_match_hot | ref_match.ref_err_pct | at most 0.1 % |  | 0.08924 |  |
+| cal_window_low_supply | frontend.v_window_mv | at least 150 mV |  |  | 183.2 |
+| vbn_settle | bias_settle.t_vbn_ns | at most 300 ns | 272 | 260 | 278.2 |
+| trim_centre_low | array_dc.balance_min | at least 6 | 6.925 | 6.901 | 6.961 |
+| trim_centre_high | array_dc.balance_max | at most 9 | 6.925 | 6.901 | 6.961 |
+| trim_reach_low | array_dc.balance_min | at least 1 | 4.321 |  |  |
+| trim_reach_high | array_dc.balance_max | at most 14 | 9.522 |  |  |
+| decoder_delay | datapath.t_dec_ns | at most 1.5 ns | 0.2712 | 0.355 | 0.2389 |
+| latch_skew | datapath.skew_ps | at most 20 ps | 3.46 | 4.62 | 2.6 |
+| mirror_settle | frontend.t_mirror_ns | at most 800 ns | 210.5 | 185.3 | 264.7 |
+| cal_window | frontend.v_window_mv | at least 150 mV | 374.4 | 350.7 | 202.7 |
+| cal_decision_high | frontend.cmp_pos | at least 1 | 1 | 1 | 1 |
+| cal_decision_low | frontend.cmp_neg | at most 0 | 0 | 0 | 0 |
 
 Rows of the specification that are not built yet, and so not measured: `inl_cal`, `sfdr` and their
 stretch rows (the real-number model), `model_agree` (the agree bench), and the five flow rows of the
 controller. `pd_current` and `power` cover VDDA and the controller's interface inverters only, because
-the controller draws no current inside d_cosim. `carry_settle` and `warm_wake` are on the schematic
-array, because the array is not drawn yet.
+the controller draws no current inside d_cosim.
 
-Wall time of each bench in that run, with up to eight simulations at once on 8 cores: startup 13.5 to
-17.5 minutes a run (seven runs), codes 2.7 to 3.5, carry 3.0 to 3.8, power 3.5, pdown 1.0, frontend 1.1
-to 2.3, driver_cross 1.0 to 1.8, datapath 0.8 to 1.1, bias_settle 0.5, array_dc and ref_match under 0.1
-minutes. The planted faults took 2.4 minutes.
-The whole `.ci/run` took 29 minutes. The startup bench is over its budget of 10 minutes a run, which is
-listed on `signoff/pending`.
+CPU minutes of each bench in that run, summed over its runs (wall time of each single-threaded run,
+up to eight at once on 8 cores): startup 129.1 (six runs, 21.5 a run), frontend 15.4, codes 9.7,
+carry 6.2, array_dc 2.4 (33 runs), power 2.1, driver_cross 1.1, bias_settle 0.8, datapath 0.7, pdown
+0.7, ref_match 0.2, ctrl_bench and ctrl_reset 0.2, the two planted faults of grovedac 1.9, and the
+whole unary_array configuration (DRC, LVS, extraction, array_dc at three corners, its fault) 0.5.
+Their sum is 170.8 CPU minutes. GNU time gave 171.3 CPU minutes (user and system) for the whole
+`make check`, in 26.4 minutes of wall time. Both the startup bench (budget 10 CPU minutes a run) and
+the sum (budget 150) are over their budgets, which stays on `signoff/pending`.
 
 ## Use
 
@@ -78,24 +94,27 @@ make typical    # the whole circuit at typical, with the controller in the loop,
 make check      # the test command: pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the system packages that the build uses and then runs `make check`.
+`.ci/run` installs the system packages that the build uses and then runs `make check`, under GNU
+time for the CPU of the whole check. `make check` ends with the minutes of every bench, from the run
+folders that `signoff` leaves in `build/signoff/`.
 
 The project needs the sign-off command `signoff`, which is installed on the machine. It judges every
 row of `signoff/grovedac.limits.toml` (the specification's limits, copied unchanged) and the project's
-own rows in `signoff/grovedac.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed
+own rows in `signoff/grovedac.toml`, and holds the drawn array alone to DRC, LVS and its own rows in
+`signoff/unary_array.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason.
 
-The other tools are the machine's own: ngspice 45 with d_cosim, Verilator, Icarus Verilog and the
-sky130A kit under `$PDK_ROOT`.
+The other tools are the machine's own: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic,
+netgen, KLayout and the sky130A kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
-| spice/ | one subcircuit a file, `grovedac_core.sp` (all analog blocks) and `grovedac.sp` (with the controller through d_cosim) |
+| spice/ | one subcircuit a file (`unary_array.sp` holds the whole current-source array), `grovedac_core.sp` (all analog blocks) and `grovedac.sp` (with the controller through d_cosim) |
 | rtl/ | `grovedac_ctrl.sv`, its clock gate, and the d_cosim wrapper |
 | tb/ | ngspice benches and the controller's SystemVerilog benches |
-| python/grovedac/ | gm/ID, mismatch and delay tables, bench stimulus, waveform measurements |
+| python/grovedac/ | gm/ID, mismatch and delay tables, bench stimulus, waveform measurements, the minutes of each bench of a sign-off run |
 | layout/ | the gdstk script that draws the unary array, and the script of its picture |
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn array alone), the copied limits and the pending list |
 | doc/ | datasheet, design review, design notes |
@@ -113,4 +132,6 @@ sky130A kit under `$PDK_ROOT`.
 | `make test` | pytest of the Python code |
 | `make check` | the test command: pytest, then `signoff run` on every configuration |
 | `make typical` | the startup bench at typical without mismatch |
+| `make startup_mismatch` | the startup bench at five mismatch samples a corner, outside CI |
+| `make crossings` | each block's shortest bench at the crossings of process, temperature, supply and passives beyond the three corners (`tb/crossings.toml`), outside CI |
 | `make plots` | the datasheet plots from the waveforms of the last sign-off run |
