@@ -26,8 +26,8 @@ typical: all
 startup_mismatch: all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/grovedac.toml startup --samples 5 --out $(BUILD)/startup_mismatch
 
-# each block's shortest bench at the crossings of tb/crossings.toml, outside CI; the table
-# is written even when a row misses, and the target then fails
+# each block's shortest bench at the crossings of tb/crossings.toml, outside CI; signoff's
+# verdict is the target's, and the table of figures is written either way
 CROSSINGS := slow_cold,fast_hot_low,slow_hot_low,slow_passives_low,fast_passives_high
 crossings: all
 	mkdir -p $(BUILD)/crossings

@@ -15,10 +15,6 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def meets(row, value):
-    return row.get("min", value) <= value <= row.get("max", value)
-
-
 def main(values_path, table_path):
     rows = tomllib.loads(Path("signoff/grovedac.toml").read_text())["spec"]
     corners = [corner["name"] for corner in tomllib.loads(Path("tb/crossings.toml").read_text())["corner"]]
@@ -28,13 +24,12 @@ def main(values_path, table_path):
             values[(record["row"], record["where"])] = float(record["value"])
 
     # rows of the crossing benches that run without mismatch
-    chosen = [row for row in rows if row["figure"].split(".")[0] in BENCHES and "samples" not in row]
+    chosen = [row for row in rows if row["figure"].split(".")[0] in BENCHES and "samples" not in row and "at" not in row]
     chosen.sort(key=lambda row: BENCHES.index(row["figure"].split(".")[0]))
 
     lines = [".. list-table:: Block figures at the crossings (make crossings)", "   :header-rows: 1", ""]
     lines += ["   * - Row", "     - Limit"] + [f"     - {name}" for name in corners]
     missing = 0
-    missed = 0
     for row in chosen:
         unit = f" ({row['unit']})" if row.get("unit") else ""
         lines += [f"   * - {row['name']}{unit}", f"     - {limit_text(row)}"]
@@ -43,17 +38,14 @@ def main(values_path, table_path):
             if value is None:
                 missing += 1
                 lines.append("     - no value")
-            elif meets(row, value):
-                lines.append(f"     - {value:.4g}")
             else:
-                missed += 1
-                lines.append(f"     - {value:.4g} (missed)")
+                lines.append(f"     - {value:.4g}")
     Path(table_path).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
-    # a figure that did not come back fails the run, as does a miss
-    if missing or missed:
-        print(f"{missing} figures missing, {missed} rows missed", file=sys.stderr)
+    # signoff judges the rows; a figure that did not come back leaves the table incomplete
+    if missing:
+        print(f"{missing} figures missing", file=sys.stderr)
         return 1
     return 0
 
