@@ -132,6 +132,15 @@ extracted array. OUTP and OUTN couple by 6.7 fF.
      - 4.4
      - 40
 
+The wiring is only part of each node's load. ``array_dc`` prints the whole small-signal
+capacitance of VBN and OUTP at 10 MHz, from the imaginary part of the node's admittance, with the
+array extracted, the bias and front end as schematics, and the array at its calibration levels.
+VBN reads 1.343 pF at tt, 1.378 pF at ss and 1.317 pF at ff, against the budget of 1.5 pF that the
+bias recharges from 10 uA at the warm wake-up, and the project row ``vbn_capacitance`` holds it
+there. OUTP reads 0.178 pF at tt, 0.167 pF at ss and 0.195 pF at ff, inside the 0.2 pF of the
+output pole's budget (250 ohm with 0.5 pF outside and 0.2 pF of array). These figures are from
+``signoff sim signoff/grovedac.toml array_dc`` at each corner without mismatch.
+
 Data path
 ---------
 
@@ -223,6 +232,12 @@ runs 28 decisions of four cycles. A warm wake-up waits four cycles and raises RD
 EN, depending on the phase of EN, once VBN has settled (``warm_rdy_order`` holds RDY behind the output). The controller gates its own clock in power-down and after RDY, so only the two synchronisers
 toggle. All outputs come from flip-flops.
 
+The output is not valid before RDY. In the startup bench at tt without mismatch (``signoff sim``,
+extracted array) the output current of a warm wake-up starts to rise 150 ns after EN, overshoots to
+1.493 mA at 189 ns, is within 1 LSB of its final 1.2706 mA from about 270 ns and RDY rises at 350 ns.
+The overshoot comes with the restart of the bias and was not traced further. A system that must not
+transmit it keeps its filter or power amplifier off until RDY.
+
 .. list-table::
    :header-rows: 1
 
@@ -298,7 +313,46 @@ before the pulse clock of the steps), and 21.5 minutes a run in CI, with eight s
 Both are over the budget of 10, which stays on the pending list. Some runs spend far more points in
 the search than others: without mismatch at tt the four decisions of cell 4 cost about 4,000 extra
 time points, where the steps grow to about 0.18 ns and are rejected again and again, and the CI run's
-sample 1 took 125 points a cycle in the search against 89 in a run alone. The cause is not yet found.
+sample 1 took 125 points a cycle in the search against 89 in a run alone.
+
+That excess was traced further in a run to 4.1 us at tt without mismatch, with ``rusage`` after the
+transient. Up to 3.3 us the transient took 4.3 Newton iterations a time point. Between 3.6 and 4.2 us,
+while the trial bit 2 of cell 4 is set, it took 22, so that window is bound by the Newton loop rather
+than by the truncation error. A run with every node saved showed no node that rings there, only
+alternations of 10 to 100 uV at the static data path, thermometer and clock-hold nodes.
+
+Four solver settings were then tried against the same run, each through ``signoff sim`` and each
+judged on the bench's own figures. None is kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Run
+     - Effect on time
+     - Effect on figures
+   * - ``bypass=1``
+     - whole bench, tt, no mismatch
+     - device load 22 percent less
+     - unary cells 31.79 to 32.10 LSB instead of 31.997 to 32.006, spread 0.31 instead of 0.009 LSB,
+       warm settling 282 instead of 270 ns
+   * - ``reltol=2e-3``
+     - whole bench, tt, no mismatch
+     - 29 percent fewer points to 3.3 us
+     - warm wake-up 368 instead of 350 ns, RDY 17.5 ns before the output is within 1 LSB
+   * - ``xmu=0.4`` in place of 0.49
+     - to 4.1 us, tt, no mismatch
+     - 22,111 points instead of 15,241
+     - not judged
+   * - ``itl4=30``, ``rshunt=1e12``
+     - to 3.3 us, tt, no mismatch
+     - the same iterations, and 3 percent more points
+     - not judged
+
+The frontend bench was also run at tt with trapezoidal integration in place of gear. Its figures
+agreed within 0.1 ns and 0.05 mV and its CPU time was the same, so gear stays there. The startup
+bench's time is set by its events and its 1,250 devices, and every tolerance that cuts it moves a
+figure, so its budget of 10 CPU minutes a run stays open on the pending list.
 
 Crossings
 ---------

@@ -53,6 +53,10 @@ vsense cal_hold CAL 0
 rloadp VDDA OUTP 250
 rloadn VDDA OUTN 250
 
+* small-signal probes for the VBN and output bus capacitance
+iprobe_vbn VSSA VBN dc 0 ac 0
+iprobe_outp VSSA OUTP dc 0 ac 0
+
 .csparam vdd={vdd}
 
 .control
@@ -102,5 +106,18 @@ echo "step_ua = $&step_ua"
 echo "step_lsb = $&step_lsb"
 echo "balance_min = $balance_min"
 echo "balance_max = $balance_max"
+
+* capacitance from the imaginary part of each node's admittance at 10 MHz
+alter @iprobe_vbn[acmag] = 1
+destroy all
+ac lin 1 10meg 10meg
+let vbn_cap_pf = imag(1 / v(VBN)) / (2 * pi * 10e6) * 1e12
+echo "vbn_cap_pf = $&vbn_cap_pf"
+alter @iprobe_vbn[acmag] = 0
+alter @iprobe_outp[acmag] = 1
+destroy all
+ac lin 1 10meg 10meg
+let outp_cap_pf = imag(1 / v(OUTP)) / (2 * pi * 10e6) * 1e12
+echo "outp_cap_pf = $&outp_cap_pf"
 .endc
 .end
