@@ -115,8 +115,9 @@ step across the falling edge of CLK and the data edge, with CK, the data and the
 moving inside it. The clock came from an XSPICE filesource, which sets no breakpoints. A one-off bench of one
 driver with a pulse clock and data edges from 0.1 ns before to 0.4 ns after the falling edge showed no
 wrong capture at tt, ss and ff, so the driver was kept. The startup bench now takes its clock from
-pulse sources, which set breakpoints, from 6.45 us on. Before that REF_EN parks CK and the cheaper
-table stays, because resolving every clock edge of the calibration tripled its time points.
+a pulse source, which sets breakpoints, while the data steps (6.70 to 6.95 us). Elsewhere the data
+is held and the cheaper table stays, because resolving every clock edge of the calibration tripled
+its time points.
 
 REF headroom at ss, 85 C, 1.71 V
 --------------------------------
@@ -126,3 +127,13 @@ At ss, 85 C, 1.71 V a binary cell's current into REF differed from its current i
 0.14 V. Raising REF in the front end cost the CAL window at ff, so the lower device of the VBC stack
 was widened to five units instead, which gives the cascodes 0.23 V there (0.089 percent in the CI
 run). The wider front-end cascodes then kept the CAL window at ff, 85 C, 1.71 V above 150 mV.
+
+RDY ahead of the output at a cold start
+---------------------------------------
+
+RDY rose on the CLK_CAL edge that ended the last decision, which is also the edge that returns cell 7
+from CAL to the output, so RDY came about 5 ns before the output was within 1 LSB of full scale
+(``startup.cold_rdy_margin_ns`` read -5.3 ns at tt without mismatch). The controller now
+raises RDY one cycle after the last cell leaves CAL, ``ctrl_bench`` fails when RDY rises within half
+a cycle of a cell on the CAL bus, and the project row ``cold_rdy_order`` holds RDY behind the settled
+output at every corner and sample.

@@ -228,7 +228,8 @@ on EN sets a sticky flag asynchronously, and RDY is gated by EN and by that flag
 even with CLK_CAL stopped. The flag is cleared one cycle after the registered RDY has fallen (state
 ACK) or when the synchronised EN returns in power-down, and is ignored for the two cycles that its
 synchroniser still shows the old value. A cold start waits sixteen cycles with REF_EN high and then
-runs 28 decisions of four cycles. A warm wake-up waits four cycles and raises RDY 300 to 350 ns after
+runs 28 decisions of four cycles. The edge that ends the last decision returns cell 7 from CAL to
+the output, and RDY rises one cycle later (``cold_rdy_order`` holds it behind the output). A warm wake-up waits four cycles and raises RDY 300 to 350 ns after
 EN, depending on the phase of EN, once VBN has settled (``warm_rdy_order`` holds RDY behind the output). The controller gates its own clock in power-down and after RDY, so only the two synchronisers
 toggle. All outputs come from flip-flops.
 

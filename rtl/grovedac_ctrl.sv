@@ -63,7 +63,7 @@ module grovedac_ctrl #(
   // the flag reads stale for two cycles after it is cleared
   assign restart = dropped_sync && !(state == WAIT && count < 5'd2);
 
-  assign clock_enable = !(state == READY && !dropped_sync) && !(state == OFF && !en_sync);
+  assign clock_enable = !(state == READY && rdy_q && !dropped_sync) && !(state == OFF && !en_sync);
 
   grovedac_clock_gate gate (
       .clk(clk_cal),
@@ -130,12 +130,14 @@ module grovedac_ctrl #(
               bit_next = 2'(BITS - 1);
               trim_next[(int'(cell_index)+1)*BITS+:BITS] = {1'b1, {(BITS - 1) {1'b0}}};
             end else begin
+              // the last cell returns from CAL to OUTP on this edge, so RDY follows a cycle later
               state_next = READY;
               valid_next = 1'b1;
-              rdy_next = 1'b1;
             end
           end
         end
+
+        READY: rdy_next = 1'b1;
 
         default: ;
       endcase

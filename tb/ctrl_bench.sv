@@ -80,6 +80,11 @@ module ctrl_bench;
 
   always @(posedge rdy) check(en, "RDY rose with EN low");
 
+  // the last cell leaves CAL for the output at least half a cycle before RDY
+  logic [CELLS-1:0] sel_sampled = '0;
+  always @(negedge clk_cal) sel_sampled <= sel;
+  always @(posedge rdy) check(sel == '0 && sel_sampled == '0, "RDY within half a cycle of a cell on the CAL bus");
+
   always @(sel) begin
     #0.01;
     check($countones(sel) <= 1, "more than one cell on the CAL bus");
