@@ -360,11 +360,13 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench at crossings of process, temperature, supply and
 passives that the specification's ranges allow beyond the three corners (``tb/crossings.toml``). The
-table below is from its one run, made on the schematic array before the drawn array was put in place
-in the benches. It has not been repeated on the extracted array, which is on the pending list. Where
-a row was missed in an earlier run, the block was mended and the case kept as a project row:
-``ref_match_hot`` (ss, 85 C, 1.71 V, mended in the VBC stack) and ``cal_window_low_supply`` (ff,
-85 C, 1.71 V, mended with the wider front-end cascodes).
+table below is from its run on commit dc1dd9e with the extracted array in every bench that holds it,
+and every row is met at every crossing. The tightest figure is ``vbn_settle`` at ss, 85 C, 1.71 V
+(297.8 ns against 300). The slow crossings with passives high and low read alike in every figure,
+so the res and cap corners do not reach these benches, whose only kit passive is the MIM capacitor of
+the integrator. Where a row was missed in an earlier run on the schematic array, the block was mended and the
+case kept as a project row: ``ref_match_hot`` (ss, 85 C, 1.71 V, mended in the VBC stack) and
+``cal_window_low_supply`` (ff, 85 C, 1.71 V, mended with the wider front-end cascodes).
 
 .. list-table:: Block figures at the crossings (make crossings)
    :header-rows: 1
@@ -378,60 +380,67 @@ a row was missed in an earlier run, the block was mended and the case kept as a 
      - fast_passives_high
    * - vbn_settle (ns)
      - at most 300
-     - 248.3
-     - 265.9
-     - 286.3
-     - 248.3
-     - 264.6
+     - 260
+     - 277.4
+     - 297.8
+     - 260
+     - 278.2
    * - trim_centre_low
      - at least 6
-     - 6.555
-     - 6.733
-     - 6.511
-     - 6.555
-     - 6.883
+     - 6.901
+     - 6.837
+     - 6.813
+     - 6.901
+     - 6.961
    * - trim_centre_high
      - at most 9
-     - 6.555
-     - 6.733
-     - 6.511
-     - 6.555
-     - 6.883
+     - 6.901
+     - 6.837
+     - 6.813
+     - 6.901
+     - 6.961
+   * - vbn_capacitance (pF)
+     - at most 1.5
+     - 1.378
+     - 1.343
+     - 1.37
+     - 1.378
+     - 1.317
    * - driver_crossing (VDDA)
      - at least 0.6
-     - 0.82
+     - 0.8199
      - 0.7884
      - 0.8309
-     - 0.82
+     - 0.8199
      - 0.7787
    * - decoder_delay (ns)
      - at most 1.5
-     - 0.3551
-     - 0.2739
-     - 0.3573
-     - 0.3551
+     - 0.355
+     - 0.2738
+     - 0.3572
+     - 0.355
      - 0.2389
    * - latch_skew (ps)
      - at most 20
-     - 4.64
+     - 4.62
      - 3.09
-     - 4.47
-     - 4.64
-     - 2.61
+     - 4.46
+     - 4.62
+     - 2.6
    * - mirror_settle (ns)
      - at most 800
-     - 163.8
-     - 229.6
-     - 192.3
-     - 163.9
-     - 249.7
+     - 185.3
+     - 248.1
+     - 204.7
+     - 185.3
+     - 271.9
    * - cal_window (mV)
      - at least 150
-     - 340
-     - 178.7
-     - 255.6
-     - 340
-     - 200.1
+     - 350.7
+     - 183.2
+     - 257.6
+     - 350.7
+     - 202.7
    * - cal_decision_high
      - at least 1
      - 1
@@ -448,11 +457,11 @@ a row was missed in an earlier run, the block was mended and the case kept as a 
      - 0
    * - ref_match (%)
      - at most 0.1
-     - 0.06255
-     - 0.04272
-     - 0.08716
-     - 0.06255
-     - 0.02536
+     - 0.06444
+     - 0.04077
+     - 0.08924
+     - 0.06444
+     - 0.02482
 
 Longer mismatch run
 -------------------
