@@ -57,8 +57,9 @@ Operation
 
 After RST_N is released, the first rise of EN starts a cold start. The bias and the calibration front
 end settle for 16 CLK_CAL cycles, and then each unary cell in turn is compared with the binary section
-plus one extra LSB over four 4-cycle decisions, most significant trim bit first. RDY rises 6.55 us
-after EN, with CLK_CAL at 20 MHz. While the front end is on, the sample clock is parked inside the
+plus one extra LSB over four 4-cycle decisions, most significant trim bit first. The last decision
+returns cell 7 to the output, and RDY rises one CLK_CAL cycle later, 6.60 us after EN with CLK_CAL
+at 20 MHz. While the front end is on, the sample clock is parked inside the
 macro, so the data path is idle during calibration and the output does not follow D until RDY.
 
 When EN falls the bias is removed at once, without the controller's clock, and RDY falls with it. The

@@ -466,9 +466,70 @@ case kept as a project row: ``ref_match_hot`` (ss, 85 C, 1.71 V, mended in the V
 Longer mismatch run
 -------------------
 
-``make startup_mismatch`` runs the startup bench at five mismatch samples a corner. It has not been
-run for this release, so the spread, unary INL, decision trace and full scale over five samples are
-not recorded. The six startup runs of the CI run, two mismatch samples at each corner, read full
-scale (``startup.fs_ua``, code 255 less zero current) of 1.272 to 1.312 mA, against 1.275 mA in the
-codes bench at tt without mismatch. Six samples over three corners give no sigma worth quoting, so
-the sigma of full scale over samples waits for the longer run.
+``make startup_mismatch`` runs the startup bench at five mismatch samples a corner, with the extracted
+array. The table below is from its one run, on commit 7e7ad40 (RTL with RDY one cycle after the last
+cell leaves CAL), and every row of the startup bench was met in all 15 runs. The runs took 43 minutes
+each on average, seven to ten at once on 8 cores, 642 minutes in all.
+
+.. list-table:: Startup bench over five mismatch samples a corner (make startup_mismatch)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cold start, worst (us)
+     - 6.600
+     - 6.600
+     - 6.600
+   * - warm wake-up, worst (ns)
+     - 350.2
+     - 350.2
+     - 350.2
+   * - unary spread, worst (LSB)
+     - 0.150
+     - 0.167
+     - 0.144
+   * - unary INL at the steps, worst (LSB)
+     - 0.164
+     - 0.190
+     - 0.127
+   * - decisions against their own integrated difference
+     - 0 wrong of 140
+     - 0 wrong of 140
+     - 0 wrong of 140
+   * - cells whose difference does not fall with the code
+     - 0
+     - 0
+     - 0
+   * - smallest integrated difference at a strobe (mV)
+     - 1.198
+     - 0.387
+     - 0.105
+   * - RDY after the output settles, cold start, least (ns)
+     - 44.7
+     - 44.8
+     - 40.6
+   * - RDY after the output settles, warm wake-up, least (ns)
+     - 79.3
+     - 91.0
+     - 72.8
+   * - full scale, mean (mA)
+     - 1.276
+     - 1.266
+     - 1.288
+   * - full scale, sigma over the five samples (mA)
+     - 0.023
+     - 0.026
+     - 0.022
+   * - full scale, range (mA)
+     - 1.238 to 1.300
+     - 1.223 to 1.293
+     - 1.252 to 1.312
+
+Full scale (``startup.fs_ua``, code 255 less zero current) has a sigma of 0.024 mA over all 15 runs,
+1.9 percent of its mean of 1.277 mA, against 1.275 mA in the codes bench at tt without mismatch. The
+array's 165 units average their own mismatch to about 0.1 percent, so nearly all of it comes from the
+few devices of the bias, which set every cell alike. It moves the gain and not the linearity, and the
+calibration does not reach it. A system that needs its output swing within 2 percent trims
+the 10 uA reference.

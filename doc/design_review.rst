@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before any design work, by reading it against the specification and working
 concrete cases through it. A second reading added cases S1 to S3. After the first cut landed, its netlists and waveforms were
-read and the changed plan reviewed again, which added R11 to R16. Each finding below gives the
+read and the changed plan reviewed again, which added R11 to R16. D1 was found later in the runs of the
+drawn array. Each finding below gives the
 failing case, its severity, the fix, the test or run that covers it and its status in the run named
 in the README's table of results.
 
@@ -156,3 +157,10 @@ in the README's table of results.
      - Decisions are judged only against the integrated difference of their own run, and the model is
        compared with the transistors only without mismatch.
      - The decision trace on the startup bench (met). ``model_agree`` is not built (pending).
+   * - D1
+     - At a cold start RDY rose on the CLK_CAL edge that returns cell 7 from CAL to the output, about
+       5 ns before the output was within 1 LSB of full scale.
+     - medium
+     - RDY rises one CLK_CAL cycle after the last cell leaves CAL, so a cold start takes 6.60 us.
+     - ``ctrl_bench`` fails when RDY rises within half a cycle of a cell on the CAL bus (met), and
+       ``cold_rdy_order`` at every corner and sample (see the README).
