@@ -71,7 +71,7 @@ and followed by a new bias wait, and a pulse during a calibration restarts it fr
 Characteristics
 ---------------
 
-Figures from the run of ``.ci/run`` on commit ad653d4 named in the README, with the extracted
+Figures from the run of ``.ci/run`` on commit e06112e named in the README, with the extracted
 array. Where
 mismatch applies, the worst of two fixed-seed samples a corner is given.
 
@@ -110,15 +110,15 @@ mismatch applies, the worst of two fixed-seed samples a corner is given.
      - 0.5 LSB
    * - Cold start, EN to output within 1 LSB and RDY
      - CLK_CAL 20 MHz
-     - 6.56 us
-     - 6.56 us
-     - 6.56 us
+     - 6.60 us
+     - 6.60 us
+     - 6.60 us
      - 10 us
    * - Warm wake-up, EN to output within 1 LSB and RDY
      - EN 1 ns after a CLK_CAL edge
      - 350.2 ns
      - 350.2 ns
-     - 350.2 ns
+     - 350.1 ns
      - 500 ns
    * - Major-carry settling to 0.5 LSB
      - codes 127 and 128, differential

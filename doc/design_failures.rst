@@ -17,7 +17,8 @@ Startup bench far over its time budget
 The first startup run cost about 50 minutes at typical, about 47 time points each CLK period over
 9.5 us. XSPICE devices also cut trtol from 7 to 1. The clock buffer now parks CK while REF_EN is
 high, the bench stops CLK in power-down as the system does, and ``xtrtol=7`` restores the usual
-trtol. With the extracted array the bench still takes 11 CPU minutes a run alone and 21.5 in CI,
+trtol. With the extracted array the bench still takes 11 CPU minutes a run alone, 21.5 in the CI run of
+ad653d4 and 40.3 in the CI run of e06112e,
 against 10, and the time points of each phase are given in the design notes.
 
 Bias cascode gate too high

@@ -27,21 +27,21 @@ and estimated wire loads.
 
 ## Results
 
-All figures are from one run of `.ci/run` on a clean clone of commit ad653d4 (2026-12-22), with the
+All figures are from one run of `.ci/run` on a clean clone of commit e06112e (2026-12-22), with the
 unary array extracted from its layout (C only) and every other block on the schematic with junction
 areas and estimated wire loads. Rows on the startup bench are the worst of two fixed-seed mismatch
 samples at each corner, and `trim_reach_low` and `trim_reach_high` the worst of 30 samples at tt. The
 corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C) and ff (1.89 V, 85 C); `ref_match_hot` runs at ss,
 85 C, 1.71 V and `cal_window_low_supply` at ff, 85 C, 1.71 V. The verdict of that run was SIGNOFF OPEN
-for grovedac, with every failing item on `signoff/pending`, and SIGNOFF PASS for unary_array (zero
-DRC errors in KLayout and Magic, an LVS match, its two rows met at every corner, and the strapped unit
-caught by LVS). Both planted faults of grovedac were caught.
+for grovedac (31 of 39 rows met, the other eight not built and on `signoff/pending`), and SIGNOFF PASS
+for unary_array (zero DRC errors in KLayout and Magic, an LVS match, its two rows met at every corner,
+and the strapped unit caught by LVS). Both planted faults of grovedac were caught.
 
 | Row | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- |
-| cold_start | startup.t_cold_us | at most 10 us | 6.555 | 6.555 | 6.559 |
+| cold_start | startup.t_cold_us | at most 10 us | 6.600 | 6.600 | 6.600 |
 | unary_agree | startup.spread_lsb | at most 0.5 LSB | 0.1495 | 0.1277 | 0.1129 |
-| warm_wake | startup.t_warm_ns | at most 500 ns | 350.2 | 350.2 | 350.2 |
+| warm_wake | startup.t_warm_ns | at most 500 ns | 350.2 | 350.2 | 350.1 |
 | carry_settle | carry.t_settle_ns | at most 3 ns | 0.6378 | 0.7293 | 0.5196 |
 | static_error | codes.err_lsb | at most 0.5 LSB | 0.08997 | 0.09246 | 0.08715 |
 | full_scale | codes.fs_ma | 1.2544 to 1.3056 mA | 1.275 |  |  |
@@ -51,8 +51,9 @@ caught by LVS). Both planted faults of grovedac were caught.
 | ctrl_reset | ctrl_reset.unknown_outputs | at most 0 | 0 |  |  |
 | decisions_wrong | startup.decisions_wrong | at most 0 | 0 | 0 | 0 |
 | decision_order | startup.order_breaks | at most 0 | 0 | 0 | 0 |
-| decision_margin | startup.decision_min_mv | printed, smallest of the run (mV) | 1.198 | 0.387 | 0.105 |
-| warm_rdy_order | startup.warm_rdy_margin_ns | at least 0 ns | 79.27 | 90.84 | 72.93 |
+| decision_margin | startup.decision_min_mv | printed | 1.198 | 0.387 | 0.105 |
+| cold_rdy_order | startup.cold_rdy_margin_ns | at least 0 ns | 44.74 | 44.84 | 41.16 |
+| warm_rdy_order | startup.warm_rdy_margin_ns | at least 0 ns | 79.31 | 90.99 | 73.26 |
 | unary_inl | startup.inl_steps_lsb | at most 0.75 LSB | 0.1637 | 0.1899 | 0.1272 |
 | driver_crossing | driver_cross.cross_frac | at least 0.6 VDDA | 0.8107 | 0.8199 | 0.7787 |
 | ref_match | ref_match.ref_err_pct | at most 0.1 % | 0.0334 | 0.06444 | 0.02482 |
@@ -63,6 +64,7 @@ caught by LVS). Both planted faults of grovedac were caught.
 | trim_centre_high | array_dc.balance_max | at most 9 | 6.925 | 6.901 | 6.961 |
 | trim_reach_low | array_dc.balance_min | at least 1 | 4.321 |  |  |
 | trim_reach_high | array_dc.balance_max | at most 14 | 9.522 |  |  |
+| vbn_capacitance | array_dc.vbn_cap_pf | at most 1.5 pF | 1.343 | 1.378 | 1.317 |
 | decoder_delay | datapath.t_dec_ns | at most 1.5 ns | 0.2712 | 0.355 | 0.2389 |
 | latch_skew | datapath.skew_ps | at most 20 ps | 3.46 | 4.62 | 2.6 |
 | mirror_settle | frontend.t_mirror_ns | at most 800 ns | 210.5 | 185.3 | 264.7 |
@@ -76,13 +78,16 @@ controller. `pd_current` and `power` cover VDDA and the controller's interface i
 the controller draws no current inside d_cosim.
 
 CPU minutes of each bench in that run, summed over its runs (wall time of each single-threaded run,
-up to eight at once on 8 cores): startup 129.1 (six runs, 21.5 a run), frontend 15.4, codes 9.7,
-carry 6.2, array_dc 2.4 (33 runs), power 2.1, driver_cross 1.1, bias_settle 0.8, datapath 0.7, pdown
-0.7, ref_match 0.2, ctrl_bench and ctrl_reset 0.2, the two planted faults of grovedac 1.9, and the
-whole unary_array configuration (DRC, LVS, extraction, array_dc at three corners, its fault) 0.5.
-Their sum is 170.8 CPU minutes. GNU time gave 171.3 CPU minutes (user and system) for the whole
-`make check`, in 26.4 minutes of wall time. Both the startup bench (budget 10 CPU minutes a run) and
-the sum (budget 150) are over their budgets, which stays on `signoff/pending`.
+up to eight at once on 8 cores): startup 241.9 (six runs, 40.3 a run), frontend 27.2, codes 18.6,
+carry 11.6, array_dc 6.9 (33 runs), power 3.5, driver_cross 3.4, datapath 2.5, bias_settle 1.8, pdown
+1.2, ref_match 0.4, ctrl_bench and ctrl_reset 0.3, the two planted faults of grovedac 3.2, and the
+whole unary_array configuration (DRC, LVS, extraction, array_dc at three corners, its fault) 1.1.
+Their sum is 323.6 CPU minutes. GNU time gave 324.4 CPU minutes (user and system) for the whole
+`make check`, in 50.2 minutes of wall time. The same benches cost about half as much in the CI run of
+ad653d4 in an earlier session (171 CPU minutes, 21.5 a startup run, 26.4 minutes of wall time),
+so the speed of the machine under load moved these figures by a factor of two between the runs. The startup bench (budget
+10 CPU minutes a run), the sum (budget 150) and the wall time (budget 30 minutes) are all over their
+budgets, which stays on `signoff/pending`.
 
 ## Use
 
