@@ -22,7 +22,7 @@ $(VENV):
 typical: all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/grovedac.toml startup --corner tt --samples 0 --out $(BUILD)/typical
 
-# the startup bench at five mismatch samples a corner, outside CI (15 runs of about 10 CPU minutes)
+# the startup bench at five mismatch samples a corner, outside CI (15 runs of 11 to 45 CPU minutes, by load)
 startup_mismatch: all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/grovedac.toml startup --samples 5 --out $(BUILD)/startup_mismatch
 

@@ -134,7 +134,7 @@ RDY ahead of the output at a cold start
 
 RDY rose on the CLK_CAL edge that ended the last decision, which is also the edge that returns cell 7
 from CAL to the output, so RDY came about 5 ns before the output was within 1 LSB of full scale
-(``startup.cold_rdy_margin_ns`` read -5.3 ns at tt without mismatch). The controller now
+(``startup.cold_rdy_margin_ns`` read -5.3 ns at tt without mismatch, ``signoff sim`` on commit 4a63162). The controller now
 raises RDY one cycle after the last cell leaves CAL, ``ctrl_bench`` fails when RDY rises within half
 a cycle of a cell on the CAL bus, and the project row ``cold_rdy_order`` holds RDY behind the settled
 output at every corner and sample.

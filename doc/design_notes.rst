@@ -233,8 +233,8 @@ the output, and RDY rises one cycle later (``cold_rdy_order`` holds it behind th
 EN, depending on the phase of EN, once VBN has settled (``warm_rdy_order`` holds RDY behind the output). The controller gates its own clock in power-down and after RDY, so only the two synchronisers
 toggle. All outputs come from flip-flops.
 
-The output is not valid before RDY. In the startup bench at tt without mismatch (``signoff sim``,
-extracted array) the output current of a warm wake-up starts to rise 150 ns after EN, overshoots to
+The output is not valid before RDY. In the startup bench at tt without mismatch (``signoff sim`` on commit
+4a63162, extracted array) the output current of a warm wake-up starts to rise 150 ns after EN, overshoots to
 1.493 mA at 189 ns, is within 1 LSB of its final 1.2706 mA from about 270 ns and RDY rises at 350 ns.
 The overshoot comes with the restart of the bias and was not traced further. A system that must not
 transmit it keeps its filter or power amplifier off until RDY.
@@ -323,8 +323,8 @@ while the trial bit 2 of cell 4 is set, it took 22, so that window is bound by t
 than by the truncation error. A run with every node saved showed no node that rings there, only
 alternations of 10 to 100 uV at the static data path, thermometer and clock-hold nodes.
 
-Four solver settings were then tried against the same run, each through ``signoff sim`` and each
-judged on the bench's own figures. None is kept.
+Five solver settings were then tried against the same run, each through ``signoff sim`` on commit
+4a63162 and each judged on the bench's own figures. None is kept.
 
 .. list-table::
    :header-rows: 1
