@@ -9,7 +9,7 @@ RESET := $(BUILD)/ctrl/ctrl_reset.vvp
 STIMULUS := $(BUILD)/stimulus/startup.txt
 LAYOUT := $(BUILD)/layout/unary_array.gds
 
-.PHONY: all typical startup_mismatch crossings tables stimulus cosim ctrl_bench ctrl_reset layout picture plots test check clean
+.PHONY: all typical startup_mismatch crossings tone tables stimulus cosim ctrl_bench ctrl_reset layout picture plots test check clean
 
 all: $(VENV) tables stimulus cosim $(BENCH) $(RESET) layout
 
@@ -36,6 +36,10 @@ crossings: all
 		> $(BUILD)/crossings/sim.log 2>&1; status=$$?; \
 	$(PYTHON) tb/crossings_table.py $(BUILD)/crossings/sim/spec/values.csv $(BUILD)/crossings/table.rst \
 		&& exit $$status
+
+# the 256-sample tone through the transistors at tt, outside CI (one run of about a startup run's cost)
+tone: all
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim tb/tone.toml tone --corner tt --samples 0 --out $(BUILD)/tone
 
 tables: $(VENV)
 	cd python && $(PYTHON) -m grovedac.tables ../$(BUILD)/tables

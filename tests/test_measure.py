@@ -316,3 +316,37 @@ def test_trace_refuses_short_or_broken_records(tmp_path, fault):
         (tmp_path / "decisions.dat").write_text("\n".join(lines))
     with pytest.raises(MeasurementError):
         benches.decision_trace(tmp_path)
+
+
+def tone_wave(path, spur=0.0, delay=0.3e-9):
+    """Differential output of the tone bench, each code a delay after its edge, with a spur of 7 cycles added.
+
+    The spur sits away from the harmonics, where the codes' own rounding puts its error.
+    """
+    codes = stimulus.long_tone_sequence()
+    time = np.arange(0, stimulus.edge_time(len(codes)) + 1e-9, 20e-12)
+    sample = np.clip(np.floor((time - stimulus.FIRST_EDGE - delay) / stimulus.PERIOD).astype(int), 0, len(codes) - 1)
+    code = np.array(codes)[sample]
+    phase = 2 * math.pi * 7 * (sample - (len(codes) - stimulus.LONG_TONE_SAMPLES)) / stimulus.LONG_TONE_SAMPLES
+    outp = code * 5e-6 + spur * 1.275e-3 * np.cos(phase) / 2
+    outn = (255 - code) * 5e-6 - spur * 1.275e-3 * np.cos(phase) / 2
+    write_wrdata(path, ["time", "i(vloadp)", "i(vloadn)"], [time, outp, outn])
+
+
+def test_tone_bench_on_clean_and_distorted_records(tmp_path):
+    tone_wave(tmp_path / "tone.dat")
+    figures = benches.tone_figures(tmp_path)
+    assert figures["amplitude_ma"] == pytest.approx(1.275, rel=0.01)
+    assert figures["sfdr_dbc"] > 55
+
+    # without the delay, so the whole-period mean does not filter the spur
+    tone_wave(tmp_path / "tone.dat", spur=0.01, delay=0.0)
+    assert benches.tone_figures(tmp_path)["sfdr_dbc"] == pytest.approx(40.0, abs=0.3)
+
+
+def test_tone_bench_with_short_record_fails(tmp_path):
+    tone_wave(tmp_path / "tone.dat")
+    lines = (tmp_path / "tone.dat").read_text().splitlines()
+    (tmp_path / "tone.dat").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(MeasurementError):
+        benches.tone_figures(tmp_path)

@@ -13,7 +13,7 @@ import numpy as np
 from grovedac import stimulus
 from grovedac.spice import SimulationError, read_columns
 from grovedac.measure import (HOLD_MARGIN, MeasurementError, boxcar, endpoint_inl, held_average, hold_end,
-                              read_waveform, rising_edges, settle_time, worst)
+                              read_waveform, rising_edges, settle_time, sfdr, window_average, worst)
 
 I_LSB = 5e-6
 CELLS = 7
@@ -74,6 +74,25 @@ def carry_figures(folder):
     if not steps:
         raise MeasurementError("no 127/128 step in the carry sequence")
     return {"t_settle_ns": worst_time * 1e9, "step_lsb": min(steps)}
+
+
+def tone_samples(folder):
+    """Differential output averaged over each whole CLK period of the 256-sample record.
+
+    A whole-period mean keeps the switching transients in the record, and the clock-to-output
+    delay only mixes neighbouring samples, which is linear and adds no spur.
+    """
+    wave = read_waveform(folder / "tone.dat", ["i(vloadp)", "i(vloadn)"])
+    output = wave["i(vloadp)"] - wave["i(vloadn)"]
+    first = len(stimulus.long_tone_sequence()) - stimulus.LONG_TONE_SAMPLES
+    return np.array([window_average(wave["time"], output, stimulus.edge_time(sample), stimulus.edge_time(sample + 1))
+                     for sample in range(first, first + stimulus.LONG_TONE_SAMPLES)])
+
+
+def tone_figures(folder):
+    samples = tone_samples(folder)
+    return {"sfdr_dbc": sfdr(samples, stimulus.LONG_TONE_CYCLES),
+            "amplitude_ma": (samples.max() - samples.min()) / 2 * 1e3}
 
 
 def startup_figures(folder):
@@ -233,7 +252,7 @@ def write_trace(path, decisions):
                          f"{decision['difference'] * 1e3:+.2f} {int(decision['cmp'])}\n")
 
 
-BENCHES = {"codes": codes_figures, "carry": carry_figures, "startup": startup_figures}
+BENCHES = {"codes": codes_figures, "carry": carry_figures, "startup": startup_figures, "tone": tone_figures}
 
 
 def main(argv=None):

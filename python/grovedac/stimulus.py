@@ -21,6 +21,8 @@ CARRY_PAIRS = 4
 TONE_SAMPLES = 64
 TONE_CYCLES = 6
 TONE_SETTLE = 8
+LONG_TONE_SAMPLES = 256
+LONG_TONE_CYCLES = 25
 
 STARTUP_STEPS = [0, 32, 64, 96, 128, 160, 192, 224, 255]
 STARTUP_STEP_HOLD = 4
@@ -62,13 +64,17 @@ def carry_sequence():
     return PREAMBLE + [127] * CARRY_HOLD + carry_measured()
 
 
-def tone_codes():
-    return [round(127.5 + 127.5 * math.sin(2 * math.pi * TONE_CYCLES * index / TONE_SAMPLES))
-            for index in range(TONE_SAMPLES)]
+def tone_codes(cycles=TONE_CYCLES, samples=TONE_SAMPLES):
+    return [round(127.5 + 127.5 * math.sin(2 * math.pi * cycles * index / samples)) for index in range(samples)]
 
 
 def tone_sequence():
     codes = tone_codes()
+    return PREAMBLE + codes[-TONE_SETTLE:] + codes
+
+
+def long_tone_sequence():
+    codes = tone_codes(LONG_TONE_CYCLES, LONG_TONE_SAMPLES)
     return PREAMBLE + codes[-TONE_SETTLE:] + codes
 
 
@@ -135,6 +141,7 @@ SEQUENCES = {
     "codes": codes_sequence,
     "carry": carry_sequence,
     "tone": tone_sequence,
+    "long_tone": long_tone_sequence,
     "startup": startup_sequence,
 }
 
