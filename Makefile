@@ -9,7 +9,7 @@ RESET := $(BUILD)/ctrl/ctrl_reset.vvp
 STIMULUS := $(BUILD)/stimulus/startup.txt
 LAYOUT := $(BUILD)/layout/unary_array.gds
 
-.PHONY: all typical startup_mismatch crossings tables stimulus cosim ctrl_bench ctrl_reset layout picture plots test check clean
+.PHONY: all typical startup_mismatch crossings tables stimulus cosim ctrl_bench ctrl_reset flow layout picture plots test check clean
 
 all: $(VENV) tables stimulus cosim $(BENCH) $(RESET) layout
 
@@ -76,6 +76,11 @@ ctrl_bench: $(BENCH)
 
 ctrl_reset: $(RESET)
 	vvp -n $(RESET)
+
+# the controller through the stock OpenROAD flow, about five CPU minutes on one thread
+flow: | $(VENV)
+	flow/run $(BUILD)/flow
+	cd python && $(PYTHON) -m grovedac.flow ../$(BUILD)/flow
 
 # datasheet plots from the waveforms of the last sign-off run
 plots:
