@@ -64,6 +64,18 @@ $(RESET): $(RTL) tb/ctrl_reset.sv
 	mkdir -p $(BUILD)/ctrl
 	iverilog -g2012 -o $@ $(RTL) tb/ctrl_reset.sv
 
+# real-number model of the array and front end around the controller's RTL
+MODEL := $(BUILD)/model/grovedac_model
+.PHONY: model
+all: $(MODEL)
+model: $(MODEL)
+
+$(MODEL): $(RTL) model/grovedac_model.sv
+	mkdir -p $(BUILD)/model
+	verilator --binary --timing --timescale 1ns/1ps -Wno-fatal --top-module grovedac_model -Mdir $(BUILD)/model/obj \
+		-o ../grovedac_model $(RTL) model/grovedac_model.sv > $(BUILD)/model/verilator.log 2>&1 \
+		|| { cat $(BUILD)/model/verilator.log; exit 1; }
+
 # the drawn array; it takes a second, so it is always redrawn
 layout: | $(VENV)
 	$(PYTHON) layout/unary_array.py $(LAYOUT)

@@ -91,6 +91,22 @@ def test_sfdr_of_tone_with_known_spur():
     assert sfdr(spur, cycles) == pytest.approx(52.0, abs=0.01)
 
 
+def test_sfdr_takes_the_larger_of_two_spurs_in_either_order():
+    count, cycles = 4096, 389
+    index = np.arange(count)
+
+    def record(first, second):
+        return (0.5 * np.sin(2 * math.pi * cycles * index / count)
+                + 0.5 * 10 ** (-first / 20) * np.sin(2 * math.pi * 2 * cycles * index / count + 0.3)
+                + 0.5 * 10 ** (-second / 20) * np.sin(2 * math.pi * 1500 * index / count + 1.1))
+
+    assert sfdr(record(58.0, 63.0), cycles) == pytest.approx(58.0, abs=0.01)
+    assert sfdr(record(63.0, 58.0), cycles) == pytest.approx(58.0, abs=0.01)
+    # halving the fundamental alone costs 6.02 dB
+    halved = record(58.0, 63.0) - 0.25 * np.sin(2 * math.pi * cycles * index / count)
+    assert sfdr(halved, cycles) == pytest.approx(58.0 - 6.02, abs=0.01)
+
+
 def test_sfdr_refuses_incoherent_record():
     with pytest.raises(MeasurementError):
         sfdr(np.zeros(64), 6)
