@@ -68,16 +68,16 @@ module grovedac_array #(
     expect_key(file, "mirror_ratio");
     mirror_ratio = read_real(file, "mirror_ratio");
 
-    for (int unary = 0; unary < CELLS; unary++) begin
+    for (int index = 0; index < CELLS; index++) begin
       expect_key(file, "unary_cal");
-      expect_index(file, "unary_cal", unary + 1);
-      for (int trim_code = 0; trim_code < CODES; trim_code++) cal_current[unary][trim_code] = read_real(file, "unary_cal");
+      expect_index(file, "unary_cal", index + 1);
+      for (int trim_code = 0; trim_code < CODES; trim_code++) cal_current[index][trim_code] = read_real(file, "unary_cal");
       expect_key(file, "unary_out");
-      expect_index(file, "unary_out", unary + 1);
-      for (int trim_code = 0; trim_code < CODES; trim_code++) out_current[unary][trim_code] = read_real(file, "unary_out");
+      expect_index(file, "unary_out", index + 1);
+      for (int trim_code = 0; trim_code < CODES; trim_code++) out_current[index][trim_code] = read_real(file, "unary_out");
       expect_key(file, "unary_conductance");
-      expect_index(file, "unary_conductance", unary + 1);
-      unary_conductance[unary] = read_real(file, "unary_conductance");
+      expect_index(file, "unary_conductance", index + 1);
+      unary_conductance[index] = read_real(file, "unary_conductance");
     end
 
     for (int bit_index = BINARY - 1; bit_index >= 0; bit_index--) begin
@@ -98,8 +98,8 @@ module grovedac_array #(
     $fclose(file);
   end
 
-  function automatic int trim_of(int unary);
-    return int'(trim[unary*BITS+:BITS]);
+  function automatic int trim_of(int index);
+    return int'(trim[index*BITS+:BITS]);
   endfunction
 
   // latch: sign of the mirrored reference less the selected cell, both at the reset level
@@ -109,7 +109,7 @@ module grovedac_array #(
   always @(posedge strobe) begin
     int selected;
     selected = -1;
-    for (int unary = 0; unary < CELLS; unary++) if (sel[unary]) selected = unary;
+    for (int index = 0; index < CELLS; index++) if (sel[index]) selected = index;
     if (selected < 0) $fatal(1, "strobe with no unary cell on CAL");
     reference = 0.0;
     if (ref_en) begin
@@ -120,7 +120,8 @@ module grovedac_array #(
     cmp <= difference > 0.0;
   end
 
-  // settled outputs: each side sinks I0 + G (V - level) from VDDA through the load
+  // settled outputs: each side sinks I0 + G (V - level) from VDDA through the load.
+  // OUTN takes each cell's OUTP reading, because the two switches of a pair are drawn alike.
   real current_p, current_n, conductance_p, conductance_n;
 
   always_comb begin
@@ -130,14 +131,14 @@ module grovedac_array #(
     conductance_n = 0.0;
 
     // thermometer: unary cell k+1 is on OUTP once code[7:5] exceeds k, and off both sides while on CAL
-    for (int unary = 0; unary < CELLS; unary++) begin
-      if (!sel[unary]) begin
-        if (int'(code[7:5]) > unary) begin
-          current_p += out_current[unary][trim_of(unary)];
-          conductance_p += unary_conductance[unary];
+    for (int index = 0; index < CELLS; index++) begin
+      if (!sel[index]) begin
+        if (int'(code[7:5]) > index) begin
+          current_p += out_current[index][trim_of(index)];
+          conductance_p += unary_conductance[index];
         end else begin
-          current_n += out_current[unary][trim_of(unary)];
-          conductance_n += unary_conductance[unary];
+          current_n += out_current[index][trim_of(index)];
+          conductance_n += unary_conductance[index];
         end
       end
     end
@@ -278,7 +279,7 @@ module grovedac_model;
     end
     if (!rdy) $fatal(1, "no RDY in %0d CLK_CAL cycles", rdy_cycles);
     $fdisplay(out_file, "rdy_cycles %0d", cycles);
-    for (int unary = 0; unary < CELLS; unary++) $fdisplay(out_file, "trim %0d %0d", unary + 1, trim[unary*BITS+:BITS]);
+    for (int index = 0; index < CELLS; index++) $fdisplay(out_file, "trim %0d %0d", index + 1, trim[index*BITS+:BITS]);
 
     sweep("sweep");
     raw = 1'b1;
