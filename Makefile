@@ -8,10 +8,12 @@ BENCH := $(BUILD)/ctrl/ctrl_bench
 RESET := $(BUILD)/ctrl/ctrl_reset.vvp
 STIMULUS := $(BUILD)/stimulus/startup.txt
 LAYOUT := $(BUILD)/layout/unary_array.gds
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CELLS := $(BUILD)/ctrl/grovedac_ctrl_cells.sp
 
-.PHONY: all typical startup_mismatch crossings tables stimulus cosim ctrl_bench ctrl_reset layout picture plots test check clean
+.PHONY: all typical startup_mismatch crossings tables stimulus cosim cells ctrl_bench ctrl_reset layout picture plots test check clean
 
-all: $(VENV) tables stimulus cosim $(BENCH) $(RESET) layout
+all: $(VENV) tables stimulus cosim cells $(BENCH) $(RESET) layout
 
 # the python packages that the project imports, in a venv of its own
 $(VENV):
@@ -54,6 +56,15 @@ $(COSIM): $(RTL) rtl/grovedac_cosim.v
 	test -f $@ || { cat $(BUILD)/cosim/build.log; exit 1; }
 	printf 'VL_DATA(16,control_out,11,0)\nVL_DATA(,trim_out,27,0)\n' | diff - <(grep VL_DATA $(BUILD)/cosim/grovedac_cosim_obj_dir/outputs.h)
 	printf 'VL_DATA(8,digital_in,3,0)\n' | diff - <(grep VL_DATA $(BUILD)/cosim/grovedac_cosim_obj_dir/inputs.h)
+
+cells: $(CELLS)
+
+# the controller on the kit's hd cells, for the benches that count its supply current
+$(CELLS): $(RTL) rtl/grovedac_ctrl_cells.tcl python/grovedac/gates.py | $(VENV)
+	mkdir -p $(BUILD)/ctrl
+	yosys -q -l $(BUILD)/ctrl/yosys.log -c rtl/grovedac_ctrl_cells.tcl > /dev/null || { tail -20 $(BUILD)/ctrl/yosys.log; exit 1; }
+	cd python && $(PYTHON) -m grovedac.gates ../$(BUILD)/ctrl/grovedac_ctrl.json $(KIT_CELLS) ../$@ \
+		--ready ../$(BUILD)/ctrl/grovedac_ctrl_ready.ic --prefix xdut.xctrl
 
 $(BENCH): $(RTL) tb/ctrl_bench.sv
 	mkdir -p $(BUILD)/ctrl

@@ -1,5 +1,5 @@
 grovedac pdown: power-down current, EN low, CLK stopped, CLK_CAL running, reference off
-.include ../spice/grovedac.sp
+.include ../spice/grovedac_cells.sp
 .include ../spice/grovedac_core.sp
 .include ../spice/bias.sp
 .include ../spice/unary_array.sp
@@ -26,7 +26,7 @@ rhigh high_source high 100
 vlow low_source 0 0
 rlow low_source low 100
 
-* CLK_CAL running, RST_N released, EN low
+* CLK_CAL running, EN low, RST_N low at the start so that every flop is defined
 vclock_cal clock_cal_source 0 pulse(0 {vddd} 0 100p 100p 24.9n 50n)
 rclock_cal clock_cal_source clk_cal 50
 vreset reset_source 0 pwl(0 0 100n 0 100.1n {vddd})
@@ -42,16 +42,19 @@ rloadn loadn outn 250
 cloadn outn 0 0.5p
 crdy rdy 0 5f
 
-xdut vdda 0 vddd 0 iref clk high low low low low low low low clk_cal rst_n en rdy outp outn grovedac
+xdut vdda 0 vddd 0 iref clk high low low low low low low low clk_cal rst_n en rdy outp outn grovedac_cells
 
 .control
-save i(vvdda) i(vvddd)
+save i(vvdda) i(vvddd) xdut.xctrl.clk_gated
 tran 100p 1.5u 0 1n
 meas tran analog_current avg i(vvdda) from=1u to=1.5u
 meas tran controller_current avg i(vvddd) from=1u to=1.5u
+meas tran gated_clock_max_v max v(xdut.xctrl.clk_gated) from=1u to=1.5u
 let i_pd_ua = -(analog_current + controller_current) * 1e6
 let i_pd_vdda_ua = -analog_current * 1e6
+let i_pd_vddd_ua = -controller_current * 1e6
 echo "i_pd_ua = $&i_pd_ua"
 echo "i_pd_vdda_ua = $&i_pd_vdda_ua"
+echo "i_pd_vddd_ua = $&i_pd_vddd_ua"
 .endc
 .end

@@ -1,0 +1,20 @@
+yosys -import
+set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+read_liberty -lib $liberty
+read_slang rtl/grovedac_clock_gate.sv rtl/grovedac_ctrl.sv --top grovedac_ctrl
+
+# no FSM recoding, because the power bench sets the flops by register name and bit
+synth -top grovedac_ctrl -flatten -nofsm
+
+# the low-power cells need supplies of their own
+dfflibmap -liberty $liberty -dont_use *lpflow*
+abc -liberty $liberty -dont_use *lpflow*
+opt_clean -purge
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+insbuf -buf sky130_fd_sc_hd__buf_1 A X
+check -assert
+
+tee -o build/ctrl/cells.stat stat -liberty $liberty
+write_json build/ctrl/grovedac_ctrl.json
+write_verilog -noattr build/ctrl/grovedac_ctrl_cells.v
