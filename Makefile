@@ -11,7 +11,7 @@ LAYOUT := $(BUILD)/layout/unary_array.gds
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS := $(BUILD)/ctrl/grovedac_ctrl_cells.sp
 
-.PHONY: all typical startup_mismatch crossings tables stimulus cosim cells ctrl_bench ctrl_reset layout picture plots test check clean
+.PHONY: all typical startup_mismatch power_cells crossings tables stimulus cosim cells ctrl_bench ctrl_reset layout picture plots test check clean
 
 all: $(VENV) tables stimulus cosim cells $(BENCH) $(RESET) layout
 
@@ -27,6 +27,10 @@ typical: all
 # the startup bench at five mismatch samples a corner, outside CI (15 runs of 11 to 45 CPU minutes, by load)
 startup_mismatch: all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/grovedac.toml startup --samples 5 --out $(BUILD)/startup_mismatch
+
+# power with the controller on the kit's cells after RDY, outside CI (13 CPU minutes a run)
+power_cells: all
+	signoff sim tb/power_cells.toml power_cells --corner tt --samples 0 --out $(BUILD)/power_cells
 
 # each block's shortest bench at the crossings of tb/crossings.toml, outside CI; signoff's
 # verdict is the target's, and the table of figures is written either way
