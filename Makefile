@@ -28,7 +28,7 @@ typical: all
 startup_mismatch: all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/grovedac.toml startup --samples 5 --out $(BUILD)/startup_mismatch
 
-# power with the controller on the kit's cells after RDY, outside CI (13 CPU minutes a run)
+# power with the controller on the kit's cells after RDY, outside CI (13 to 17 CPU minutes a run, by load)
 power_cells: all
 	signoff sim tb/power_cells.toml power_cells --corner tt --samples 0 --out $(BUILD)/power_cells
 
