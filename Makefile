@@ -11,7 +11,7 @@ LAYOUT := $(BUILD)/layout/unary_array.gds
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS := $(BUILD)/ctrl/grovedac_ctrl_cells.sp
 
-.PHONY: all typical startup_mismatch power_cells crossings tone tables stimulus cosim cells ctrl_bench ctrl_reset flow layout picture plots test check clean
+.PHONY: all typical startup_mismatch crossings tone tables stimulus cosim cells ctrl_bench ctrl_reset flow layout picture plots test check clean
 
 all: $(VENV) tables stimulus cosim cells $(BENCH) $(RESET) layout
 
@@ -27,10 +27,6 @@ typical: all
 # the startup bench at five mismatch samples a corner, outside CI (15 runs of 11 to 45 CPU minutes, by load)
 startup_mismatch: all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/grovedac.toml startup --samples 5 --out $(BUILD)/startup_mismatch
-
-# power with the controller on the kit's cells after RDY, outside CI (13 to 17 CPU minutes a run, by load)
-power_cells: all
-	signoff sim tb/power_cells.toml power_cells --corner tt --samples 0 --out $(BUILD)/power_cells
 
 # each block's shortest bench at the crossings of tb/crossings.toml, outside CI; signoff's
 # verdict is the target's, and the table of figures is written either way
@@ -74,10 +70,10 @@ $(CELLS): $(RTL) rtl/grovedac_ctrl_cells.tcl python/grovedac/gates.py | $(VENV)
 	cd python && $(PYTHON) -m grovedac.gates ../$(BUILD)/ctrl/grovedac_ctrl.json $(KIT_CELLS) ../$@ \
 		--ready ../$(BUILD)/ctrl/grovedac_ctrl_ready.ic --prefix xdut.xctrl
 
-$(BENCH): $(RTL) tb/ctrl_bench.sv
+$(BENCH): $(RTL) model/grovedac_model.sv tb/ctrl_bench.sv
 	mkdir -p $(BUILD)/ctrl
 	verilator --binary --timing -Wno-fatal --top-module ctrl_bench -Mdir $(BUILD)/ctrl/obj -o ../ctrl_bench \
-		$(RTL) tb/ctrl_bench.sv > $(BUILD)/ctrl/verilator.log 2>&1 || { cat $(BUILD)/ctrl/verilator.log; exit 1; }
+		$(RTL) model/grovedac_model.sv tb/ctrl_bench.sv > $(BUILD)/ctrl/verilator.log 2>&1 || { cat $(BUILD)/ctrl/verilator.log; exit 1; }
 
 $(RESET): $(RTL) tb/ctrl_reset.sv
 	mkdir -p $(BUILD)/ctrl
@@ -102,8 +98,9 @@ layout: | $(VENV)
 picture: layout
 	klayout -zz -r layout/picture.py -rd GDS=$(LAYOUT) -rd PNG=doc/unary_array.png
 
+# around the model of the array at tt without mismatch, each cell moved to the bench's own targets
 ctrl_bench: $(BENCH)
-	$(BENCH)
+	$(BENCH) +params=tests/cases/model_tt.params
 
 ctrl_reset: $(RESET)
 	vvp -n $(RESET)

@@ -33,9 +33,15 @@ module grovedac_array #(
   real load_resistance;
   real load_capacitance;
 
+  // lines that begin with '#' are notes, such as the generator of a committed file
   function automatic void expect_key(int file, string key);
-    string word;
-    if ($fscanf(file, "%s", word) != 1 || word != key) $fatal(1, "parameter file: expected %s, read '%s'", key, word);
+    string word, rest;
+    if ($fscanf(file, "%s", word) != 1) $fatal(1, "parameter file: expected %s, read nothing", key);
+    while (word.len() > 0 && word[0] == "#") begin
+      void'($fgets(rest, file));
+      if ($fscanf(file, "%s", word) != 1) $fatal(1, "parameter file: expected %s, read nothing", key);
+    end
+    if (word != key) $fatal(1, "parameter file: expected %s, read '%s'", key, word);
   endfunction
 
   function automatic real read_real(int file, string key);

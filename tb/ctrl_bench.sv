@@ -12,7 +12,7 @@ module ctrl_bench;
   logic clk_run = 1'b1;
   logic rst_n = 1'b0;
   logic en = 1'b0;
-  logic cmp = 1'b0;
+  logic cmp;
   logic pd, ref_en, int_rst, strobe, rdy;
   logic [CELLS-1:0] sel;
   logic [CELLS*BITS-1:0] trim;
@@ -42,23 +42,43 @@ module ctrl_bench;
     else clk_cal = 1'b0;
   end
 
-  // array and latch stand-in: each cell's trim code that matches the reference, in steps
+  // array and latch from the real-number model, with each cell's CAL currents moved so that it
+  // balances the reference at the bench's own trim target
+  grovedac_array #(
+      .CELLS(CELLS),
+      .BITS (BITS)
+  ) array (
+      .sel(sel),
+      .trim(trim),
+      .code(8'd0),
+      .ref_en(ref_en),
+      .strobe(strobe),
+      .cmp(cmp),
+      .v_outp(v_outp),
+      .v_outn(v_outn),
+      .g_outp(g_outp),
+      .g_outn(g_outn)
+  );
+
+  real v_outp, v_outn, g_outp, g_outn;
+  real measured[CELLS][16];
+
   function automatic int selected();
     for (int index = 0; index < CELLS; index++) if (sel[index]) return index;
     return -1;
   endfunction
 
   always @(posedge strobe) begin
-    int index;
-    index = selected();
     strobes++;
-    if (index < 0) begin
-      fail("strobe with no cell on the CAL bus");
-      cmp <= 1'b0;
-    end else begin
-      cmp <= real'(trim[index*BITS+:BITS]) < target[index];
-    end
+    if (selected() < 0) fail("strobe with no cell on the CAL bus");
   end
+
+  function automatic real reference();
+    real sum;
+    sum = array.extra_ref;
+    for (int bit_index = 0; bit_index < 5; bit_index++) sum += array.binary_ref[bit_index];
+    return array.mirror_ratio * sum;
+  endfunction
 
   always @(posedge dut.clk_gated) gated_edges++;
 
@@ -92,10 +112,11 @@ module ctrl_bench;
 
   always @(posedge strobe) check(ref_en, "decision taken with REF_EN low");
 
+  // the search keeps the highest code at which the cell is still weaker than the reference
   function automatic int expected(int index);
     int code;
     code = 0;
-    while (code < 15 && real'(code + 1) < target[index]) code++;
+    while (code < 15 && array.cal_current[index][code + 1] < reference()) code++;
     return code;
   endfunction
 
@@ -118,9 +139,16 @@ module ctrl_bench;
     else if (waited > limit) fail($sformatf("%s: RDY after %0.1f ns", label, waited));
   endtask
 
+  // a target of t puts the cell's balance t steps above trim code 0
   task automatic set_targets(int variant);
     real values[2][CELLS] = '{'{7.5, 3.2, 12.7, 0.4, 15.6, 9.1, 5.5}, '{14.3, 8.6, 1.5, 10.2, 6.8, 2.9, 11.4}};
-    for (int index = 0; index < CELLS; index++) target[index] = values[variant][index];
+    real step, shift;
+    for (int index = 0; index < CELLS; index++) begin
+      target[index] = values[variant][index];
+      step = (measured[index][15] - measured[index][0]) / 15.0;
+      shift = reference() - measured[index][0] - target[index] * step;
+      for (int code = 0; code < 16; code++) array.cal_current[index][code] = measured[index][code] + shift;
+    end
   endtask
 
   task automatic power_on(bit enable);
@@ -177,6 +205,10 @@ module ctrl_bench;
   endtask
 
   initial begin
+    // the model reads its parameters at time 0
+    #0.001;
+    for (int index = 0; index < CELLS; index++)
+      for (int code = 0; code < 16; code++) measured[index][code] = array.cal_current[index][code];
     set_targets(0);
 
     // cold start and warm wake

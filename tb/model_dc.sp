@@ -5,11 +5,12 @@ grovedac model DC points: cell currents of the extracted array, trim codes, outp
 vvdda vdda 0 {vdd}
 vpd pd 0 0
 
-* bench reference, a pmos mirror into the pin
-iset reference_gate 0 10u
-xreference_in reference_gate reference_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreference_out iref reference_gate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cpin iref 0 1p
+* the 10 uA bench reference of the transistor benches, so that the model and the
+* transistors share one gain
+ireference reference_supply iref 10u
+rreference reference_supply iref 20meg
+vreference_supply reference_supply 0 {vdd}
+creference iref 0 1p
 xbias iref pd vbn vbc vdda 0 bias
 
 * sweep indices: the cell on CAL (0 for none), the cell on OUTP (1 to 7 unary, 8 to 12 binary
