@@ -39,9 +39,12 @@ crossings: all
 	$(PYTHON) tb/crossings_table.py $(BUILD)/crossings/sim/spec/values.csv $(BUILD)/crossings/table.rst \
 		&& exit $$status
 
-# the 256-sample tone through the transistors at tt, outside CI (one run of about a startup run's cost)
+# the 256-sample tone through the transistors at tt, outside CI (one run of about a startup run's cost),
+# and the model's SFDR for the same record from a model run at tt
 tone: all
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim tb/tone.toml tone --corner tt --samples 0 --out $(BUILD)/tone
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/grovedac.toml model --corner tt --samples 0 --out $(BUILD)/tone_model
+	cd python && $(PYTHON) -m grovedac.benches model_tone ../$(BUILD)/tone_model/spec/model/tt
 
 tables: $(VENV)
 	cd python && $(PYTHON) -m grovedac.tables ../$(BUILD)/tables
@@ -110,9 +113,9 @@ flow: | $(VENV)
 	flow/run $(BUILD)/flow
 	cd python && $(PYTHON) -m grovedac.flow ../$(BUILD)/flow
 
-# datasheet plots from the waveforms of the last sign-off run
+# datasheet plots from the waveforms of the last sign-off run and of make tone
 plots:
-	cd python && $(PYTHON) -m grovedac.plots ../$(BUILD)/signoff/grovedac/spec ../doc
+	cd python && $(PYTHON) -m grovedac.plots ../$(BUILD)/signoff/grovedac/spec ../$(BUILD)/tone/spec ../doc
 
 test:
 	cd python && $(PYTHON) -m pytest -q ../tests

@@ -366,3 +366,24 @@ def test_tone_bench_with_short_record_fails(tmp_path):
     (tmp_path / "tone.dat").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(MeasurementError):
         benches.tone_figures(tmp_path)
+
+
+def write_model_out(path, sweep, raw):
+    lines = ["rdy_cycles 133"] + [f"trim {cell} 7" for cell in range(1, 8)]
+    lines += [f"sweep {code} {sweep[code]:.12e}" for code in range(256)]
+    lines += [f"raw {code} {raw[code]:.12e}" for code in range(256)]
+    lines += [f"tone {sample} 0 {math.sin(2 * math.pi * 389 * sample / 4096):.12e} 0" for sample in range(4096)]
+    path.write_text("\n".join(lines + ["end"]) + "\n")
+
+
+def test_model_tone_on_ideal_and_bent_levels(tmp_path):
+    ideal = {code: (2 * code - 255) * 1.25e-3 for code in range(256)}
+    # the 16 LSB cell 2 LSB short, as when one of its units is left out
+    bent = {code: value - (2 * 2 * 1.25e-3 if code & 16 else 0.0) for code, value in ideal.items()}
+    write_model_out(tmp_path / "model.out", bent, ideal)
+    figures = benches.model_tone_figures(tmp_path)
+    assert figures["sfdr_mid_code_dbc"] == pytest.approx(figures["sfdr_codes_dbc"], abs=1e-9)
+    assert figures["sfdr_calibrated_dbc"] < figures["sfdr_codes_dbc"] - 6
+    (tmp_path / "model.out").write_text("rdy_cycles 133\n")
+    with pytest.raises(MeasurementError):
+        benches.model_tone_figures(tmp_path)

@@ -95,6 +95,20 @@ def tone_figures(folder):
             "amplitude_ma": (samples.max() - samples.min()) / 2 * 1e3}
 
 
+def model_tone_figures(folder):
+    """SFDR of the model for the record of the tone bench, from its settled sweeps.
+
+    The model's loads settle within a few percent of a sample period, so each sample of the record is
+    the settled level of its code.
+    """
+    from grovedac import model
+    output = model.read_model_output(folder / "model.out")
+    codes = stimulus.tone_codes(stimulus.LONG_TONE_CYCLES, stimulus.LONG_TONE_SAMPLES)
+    return {"sfdr_mid_code_dbc": sfdr([output["raw"][code] for code in codes], stimulus.LONG_TONE_CYCLES),
+            "sfdr_calibrated_dbc": sfdr([output["sweep"][code] for code in codes], stimulus.LONG_TONE_CYCLES),
+            "sfdr_codes_dbc": sfdr(np.array(codes, dtype=float), stimulus.LONG_TONE_CYCLES)}
+
+
 def startup_figures(folder):
     wave = read_waveform(folder / "startup.dat", ["i(vloadp)", "v(rdy)", "v(vdda)"])
     time, current = wave["time"], wave["i(vloadp)"]
@@ -252,7 +266,8 @@ def write_trace(path, decisions):
                          f"{decision['difference'] * 1e3:+.2f} {int(decision['cmp'])}\n")
 
 
-BENCHES = {"codes": codes_figures, "carry": carry_figures, "startup": startup_figures, "tone": tone_figures}
+BENCHES = {"codes": codes_figures, "carry": carry_figures, "startup": startup_figures, "tone": tone_figures,
+           "model_tone": model_tone_figures}
 
 
 def main(argv=None):
