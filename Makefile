@@ -11,7 +11,7 @@ LAYOUT := $(BUILD)/layout/unary_array.gds
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS := $(BUILD)/ctrl/grovedac_ctrl_cells.sp
 
-.PHONY: all typical startup_mismatch crossings tone tables stimulus cosim cells ctrl_bench ctrl_reset flow layout picture plots test check clean
+.PHONY: all typical startup_mismatch crossings tone noise tables stimulus cosim cells ctrl_bench ctrl_reset flow layout picture plots test check clean
 
 all: $(VENV) tables stimulus cosim cells $(BENCH) $(RESET) layout
 
@@ -42,9 +42,13 @@ crossings: all
 # the 256-sample tone through the transistors at tt, outside CI (one run of about a startup run's cost),
 # and the model's SFDR for the same record from a model run at tt
 tone: all
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim tb/tone.toml tone --corner tt --samples 0 --out $(BUILD)/tone
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim tb/outside.toml tone --corner tt --samples 0 --out $(BUILD)/tone
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/grovedac.toml model --corner tt --samples 0 --out $(BUILD)/tone_model
 	cd python && $(PYTHON) -m grovedac.benches model_tone ../$(BUILD)/tone_model/spec/model/tt
+
+# an estimate of the StrongARM's noise from .noise at the three corners, outside CI
+noise: all
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim tb/outside.toml strongarm_noise --samples 0 --out $(BUILD)/noise
 
 tables: $(VENV)
 	cd python && $(PYTHON) -m grovedac.tables ../$(BUILD)/tables
