@@ -3,14 +3,17 @@ grovedac datasheet
 
 grovedac is an 8-bit, 200 MS/s current-steering transmit DAC for SKY130, built as a hard macro for
 the baseband of a duty-cycled radio. It sinks a differential current of up to 1.275 mA into two
-loads of 250 ohm to VDDA. Seven unary cells carry the three MSBs and a binary section the five LSBs.
-At every cold start an on-macro controller trims the seven unary cells against the binary section,
-and the trim codes survive power-down, so a warm wake-up needs only the bias to restart.
+loads of 250 ohm to VDDA. Seven unary cells of 32 LSB carry the three MSBs and a binary section the
+five LSBs, all built from one unit device in a common-centroid array. At every cold start an
+on-macro controller trims the seven unary cells, each with a 4-bit trim of about 0.13 LSB a step,
+against the binary section plus one extra LSB, through a PMOS mirror, an integrating MIM capacitor
+and a StrongARM latch. The trim codes survive power-down, so a warm wake-up only restarts the bias.
 
-The current-source array is drawn, and every figure below is simulated with its extracted netlist
-and every other block on the schematic with junction areas and estimated wire loads. The
-real-number model is not built, so the static linearity over all codes and mismatch and the SFDR
-are not characterised yet.
+The current-source array is drawn and extracted. Every other analog block is simulated on its
+schematic with junction areas and estimated wire loads, and the controller either through d_cosim or
+from the kit's standard-cell netlists. Static linearity over all codes and mismatch, and SFDR, come
+from a real-number model fed with DC operating points of the extracted array at the same corner and
+sample.
 
 Pins
 ----
@@ -23,19 +26,19 @@ Pins
      - Description
    * - VDDA, VSSA
      - supply
-     - 1.71 to 1.89 V. Array, bias, data path and calibration front end.
+     - Array, bias, data path and calibration front end. The output loads return to VDDA.
    * - VDDD, VSSD
      - supply
-     - Controller supply, same range.
+     - Controller.
    * - IREF
      - input
-     - 10 uA sunk into the bias, from an external reference. It may be off in power-down.
+     - 10 uA sunk into the bias from an external reference. It may be off in power-down.
    * - CLK
      - input
      - 200 MHz sample clock, rising edge samples. It may stop in power-down.
    * - D[7:0]
      - input
-     - Offset-binary data, stable from 1.5 ns before to 0.5 ns after each rising CLK edge.
+     - Offset-binary data.
    * - CLK_CAL
      - input
      - 20 MHz controller clock. It may keep running or stop in power-down.
@@ -44,111 +47,158 @@ Pins
      - Low clears the stored trim codes. Low at power-on.
    * - EN
      - input
-     - High runs the DAC, low powers it down. The first EN after RST_N runs the calibration.
+     - High runs the DAC, low powers it down.
    * - RDY
      - output
-     - High once the codes are valid and the output follows D. Low at once when EN falls.
+     - High once the codes are valid and the output follows D.
    * - OUTP, OUTN
      - output
-     - OUTP sinks code x 5 uA, OUTN sinks (255 - code) x 5 uA.
+     - OUTP sinks code x I_LSB, OUTN sinks (255 - code) x I_LSB, with I_LSB = 5 uA.
 
-Operation
----------
-
-After RST_N is released, the first rise of EN starts a cold start. The bias and the calibration front
-end settle for 16 CLK_CAL cycles, and then each unary cell in turn is compared with the binary section
-plus one extra LSB over four 4-cycle decisions, most significant trim bit first. The last decision
-returns cell 7 to the output, and RDY rises one CLK_CAL cycle later, 6.60 us after EN with CLK_CAL
-at 20 MHz. While the front end is on, the sample clock is parked inside the
-macro, so the data path is idle during calibration and the output does not follow D until RDY.
-
-When EN falls the bias is removed at once, without the controller's clock, and RDY falls with it. The
-trim codes are kept. When EN rises again with valid codes, RDY rises four CLK_CAL cycles after the
-synchronised EN, 350 ns after EN at the slowest phase, and after the output has settled within
-1 LSB. At a cold start the output follows D from the first CLK edge after RDY. Any low pulse on EN, however short, is caught
-and followed by a new bias wait, and a pulse during a calibration restarts it from the first cell.
-
-Characteristics
----------------
-
-Figures from the run of ``.ci/run`` on commit e06112e named in the README, with the extracted
-array. Where
-mismatch applies, the worst of two fixed-seed samples a corner is given.
+Operating conditions
+--------------------
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Conditions
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - Full-scale current, code 255 less code 0
-     - trims at mid code
-     - 1.275 mA
-     - 1.264 mA
-     - 1.287 mA
-     - 1.2544 to 1.3056 mA at tt
-   * - Settled error against the endpoint line
-     - 32 codes, trims at mid code
-     - 0.090 LSB
-     - 0.092 LSB
-     - 0.087 LSB
-     - 0.5 LSB
-   * - Endpoint INL at codes 0, 32 ... 224, 255
-     - after calibration
-     - 0.16 LSB
-     - 0.19 LSB
-     - 0.13 LSB
-     - 0.75 LSB
-   * - Spread of the seven unary cells
-     - after calibration
-     - 0.15 LSB
-     - 0.13 LSB
-     - 0.11 LSB
-     - 0.5 LSB
-   * - Cold start, EN to output within 1 LSB and RDY
-     - CLK_CAL 20 MHz
-     - 6.60 us
-     - 6.60 us
-     - 6.60 us
-     - 10 us
-   * - Warm wake-up, EN to output within 1 LSB and RDY
-     - EN 1 ns after a CLK_CAL edge
-     - 350.2 ns
-     - 350.2 ns
-     - 350.1 ns
-     - 500 ns
-   * - Major-carry settling to 0.5 LSB
-     - codes 127 and 128, differential
-     - 0.64 ns
-     - 0.73 ns
-     - 0.52 ns
-     - 3 ns
-   * - Power, VDDA
-     - 200 MS/s, full-scale tone near 19 MHz
-     - 3.08 mW
-     - not run
-     - not run
-     - 7.5 mW at tt
-   * - Power-down current, VDDA and VDDD
-     - EN low, CLK stopped, reference off
-     - not run
-     - not run
-     - 0.24 uA
-     - 5 uA at ff, 85 C
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDA, VDDD
+     - 1.71
+     - 1.80
+     - 1.89
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - IREF
+     -
+     - 10
+     -
+     - uA
+   * - CLK
+     -
+     - 200
+     - 200
+     - MHz
+   * - CLK_CAL
+     -
+     - 20
+     - 20
+     - MHz
+   * - Load on each output, to VDDA
+     -
+     - 250 ohm and 0.5 pF
+     -
+     -
 
-Power and power-down current do not include the controller's own logic, which runs in d_cosim and
-draws no current there. Static linearity over all codes and mismatch, and SFDR, wait for the
-real-number model.
+Electrical characteristics
+--------------------------
 
-Plots
------
+The table gives the minimum, typical and maximum over the corners and mismatch samples of one run
+of ``.ci/run``, named in its first line. The corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C) and ff
+(1.89 V, 85 C). Typical is the tt figure, or the median of the tt samples. Rows from the model run at
+each corner with ten fixed-seed mismatch samples, rows of the startup bench with two, and the other
+transistor rows without mismatch. Full scale, power, power-down current and the model agreement are
+specified at one corner only.
 
-The plots are made by ``make plots`` from the waveforms of the run named in the README.
+.. include:: characteristics.rst
+
+SFDR from the model is limited by the 8-bit codes of the record itself: the ideal codes of the
+4,096-sample tone give 67.4 dBc. A shorter record of 256 samples (25 cycles, 19.53 MHz) was played
+through the core on transistors at tt with the extracted array and trims at mid code by ``make tone``,
+outside CI. On commit 5d53705 it gave 59.7 dBc, against 58.6 dBc from the model for the same record
+and trims (tree of commit 819645a) and 58.9 dBc from the ideal codes.
+
+The power-down current and the power include the controller, simulated from the kit's standard-cell
+netlists. The kit's cell netlists carry no junction areas, so the controller's junction leakage is
+not in those figures. No block holds a feedback amplifier or a self-biased loop, so no stability or
+start-up figure applies. ngspice has no periodic noise analysis, so the comparator's noise is an
+estimate from ``.noise`` (``make noise``, outside CI): the white input-referred density of the
+StrongARM's input pair at the start of its integration phase, over a bandwidth of one over twice
+the time that its drains take to fall by 0.5 V. It gives 0.53 to 0.82 mV at the three corners, which
+through the 0.98 pF integrator and the 100 ns window is 5 to 8 nA, under 0.002 LSB, against 23 mV for
+a quarter of a microampere. kT/C of the integrator is 64 uV.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - D setup before the rising CLK edge
+     - 1.5
+     -
+     - ns
+   * - D hold after the rising CLK edge
+     - 0.5
+     -
+     - ns
+   * - EN rising to RDY, cold start, CLK_CAL at 20 MHz
+     -
+     - 10
+     - us
+   * - EN rising to RDY, warm wake-up
+     -
+     - 500
+     - ns
+   * - EN falling to RDY falling
+     - asynchronous
+     -
+     -
+
+At a cold start the output follows D from the first CLK edge after RDY. While the front end is on,
+the sample clock is parked inside the macro, so the data path is idle during calibration. RDY falls
+with EN without waiting for CLK_CAL. At a warm wake-up the output current overshoots while the bias
+restarts and is within 1 LSB before RDY, so a system that must not transmit the overshoot keeps its
+filter or power amplifier off until RDY.
+
+Calibration
+-----------
+
+After RST_N is released, the first rise of EN starts a cold start, and so does any rise of EN while
+the codes are not valid. The controller raises REF_EN and the extra LSB, and the bias and front-end
+mirror settle for 16 CLK_CAL cycles. It then searches each unary cell in turn, most significant trim
+bit first. A decision takes four cycles: the trial code is set and the integrator reset, the cell's
+difference from the mirrored reference integrates for two cycles, and STROBE fires the latch. The
+trial bit is kept when the cell is weaker than the reference. After 28 decisions the last cell
+returns to the output, and RDY rises one cycle later, 6.60 us after EN.
+
+When EN falls, PD removes the bias at once and RDY falls. The trim codes are kept. When EN rises
+again with valid codes, the controller waits four cycles after the synchronised EN and raises RDY.
+Any low pulse on EN, however short, is caught asynchronously and followed by a new bias wait, and a
+pulse during a search restarts it from the first cell. In power-down and after RDY the controller
+gates its own clock, so only the EN synchronisers toggle.
+
+Curves
+------
+
+The plots are made by ``make plots`` from the waveforms of the CI run named in the characteristics
+table and from ``make tone``.
+
+INL before and after calibration, from the model at tt (mismatch sample 1):
+
+.. image:: inl_model_tt.png
+
+Spectrum of the full-scale tone, from the model at tt (mismatch sample 1) and from transistors at tt:
+
+.. image:: spectrum_tt.png
+
+Cold start, unary steps, power-down and warm wake-up, from the startup bench at tt (mismatch sample
+1):
 
 .. image:: startup_tt.png
+
+Settled output against the endpoint line at 32 codes, trims at mid code, transistors at tt:
 
 .. image:: static_error_tt.png
 

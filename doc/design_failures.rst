@@ -138,3 +138,21 @@ from CAL to the output, so RDY came about 5 ns before the output was within 1 LS
 raises RDY one cycle after the last cell leaves CAL, ``ctrl_bench`` fails when RDY rises within half
 a cycle of a cell on the CAL bus, and the project row ``cold_rdy_order`` holds RDY behind the settled
 output at every corner and sample.
+
+Model reference below the transistor benches
+--------------------------------------------
+
+The model's first DC deck fed the bias from a PMOS mirror of a 10 uA source, as ``array_dc`` does,
+while the transistor benches feed IREF from a 10 uA source with 20 Mohm beside it. The mirror's
+output sat 0.3 percent low (a reference of 31.77 against 31.87 LSB at tt), which is about 0.8 LSB at
+full scale in the comparison with the transistors. The DC deck now takes the transistor benches'
+reference, and ``model_agree`` read 0.181 LSB at tt.
+
+Power bench with the controller on standard cells
+-------------------------------------------------
+
+With the controller from the kit's cell netlists the power bench would need a cold start of 6.6 us
+before its tone. The operating point now starts every flop of the controller in its state after RDY
+through ``.ic`` on its slave latch, and the deck prints no power unless RDY stays high and the gated
+clock low through the run. The controller's 3,000 transistors still make the run about four times as
+long as the core alone.

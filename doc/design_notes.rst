@@ -264,6 +264,194 @@ Its ports are a 4-bit input and outputs of 12 and 28 bits, because the d_cosim s
 wider than 32 bits. Every output enters the analog through a transistor inverter of the size of the
 kit's hd inverters, and CMP leaves the SR latch into such an inverter's input.
 
+Comparator noise
+----------------
+
+ngspice devices are silent in transient, so the StrongARM's noise is an estimate from ``.noise``
+(``tb/strongarm_noise.sp``, ``make noise``, outside CI). A copy of its input pair and tail is biased
+as at the start of the integration phase, STROBE high, drains held at VDDA and inputs at 0.9 V, and
+the white input-referred density is read at 100 MHz. The latch itself, with equal inputs, gives the
+integration time from STROBE to the drains 0.5 V down, where the NMOS pair of the latch starts to
+regenerate, and the noise bandwidth is one over twice that time. The figures below are from ``signoff
+sim`` at each corner on commit adf19f6. Referred to current through the 0.98 pF
+integrator over its 100 ns window, the noise is far below the 20 mV resolution that the decision
+trace allows and below the latch's offset (2.8 to 4.2 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - density (nV per root Hz)
+     - integration time (ps)
+     - input noise (mV rms)
+     - referred to current (nA rms)
+   * - tt
+     - 12.0
+     - 160
+     - 0.67
+     - 6.6
+   * - ss
+     - 10.1
+     - 177
+     - 0.53
+     - 5.2
+   * - ff
+     - 13.6
+     - 138
+     - 0.82
+     - 8.0
+
+The controller on standard cells
+--------------------------------
+
+``make cells`` synthesises the RTL in yosys onto sky130_fd_sc_hd at tt (``rtl/grovedac_ctrl_cells.tcl``)
+and ``python/grovedac/gates.py`` writes the gate-level netlist as a SPICE subcircuit that calls the
+kit's own cell subcircuits. Synthesis gives 283 cells, 56 dfrtp_1 and 4 dfstp_1 among them. The clock
+gate's latch maps to dlxtn_1 and its AND to and2_0. ``spice/grovedac_cells.sp`` is the macro with this
+controller in place of d_cosim, with the same interface inverters, and each bridge replaced by one
+inv_1.
+
+``pdown`` simulates that macro at ff, 85 C with CLK_CAL running and RST_N held low at the start, so
+every flop is defined. In ``signoff sim`` on commit f31623f it read 1.710 uA, 0.197 uA from VDDA and
+1.513 uA from VDDD, with the gated clock below 0.2 mV, so only the synchronisers toggle. The kit's
+cell netlists carry no junction areas, so the controller's junction leakage is not in the VDDD part.
+
+``power`` plays the tone on the same macro. A cold start would add 6.6 us of simulation, so the
+operating point starts every flop in its state after RDY, trims at mid code, through ``.ic`` on the
+slave latch of each flop (``build/ctrl/grovedac_ctrl_ready.ic``, written with the netlist). The deck
+prints ``power_mw`` only if RDY stays high and the gated clock low through the run. On commit f31623f
+it read 3.087 mW, of which 2.4 uW from VDDD. The controller adds about 3,000 transistors, which makes
+the run about four times as long as the core alone (13 to 17 CPU minutes).
+
+The gate-level netlist was also run once in Verilator under ``tb/ctrl_bench.sv`` with the kit's
+functional cell models. It passed every check, but the cold start read 6,550 ns and the warm wake-up
+300 ns, one CLK_CAL cycle earlier than the RTL. With zero-delay models the gated clock reaches its
+flops a delta cycle after CLK_CAL, so a flop behind the gate can take data that a CLK_CAL flop has
+just launched. The routed controller meets hold at both corners (below), but the gate-level run was
+not repeated with back-annotated delays, so the difference stays on the pending list.
+
+The controller's flow
+---------------------
+
+``flow/run`` puts the RTL through the kit's stock OpenROAD flow on sky130hd with
+``flow/config.mk`` and ``flow/constraint.sdc``. CLK_CAL is timed at 50 ns with 0.1 ns of uncertainty
+and a 5 percent derate (early 0.95, late 1.05). CORNERS is slow and fast, with ss_100C_1v60 and
+ff_n40C_1v95, which bracket the specification's supply and temperature. Inputs and outputs are
+timed against CLK_CAL with 10 ns of external delay. The one false path is EN into the first stage of
+its synchroniser, and EN's paths to PD, RDY and the set of the sticky flag stay timed. RST_N is not
+synchronised, so its recovery and removal are timed too. For the flow the clock gate is the kit's
+dlclkp_1 (``GROVEDAC_SKY130_ICG``), so OpenSTA checks its enable against CLK_CAL, and every other build
+keeps the latch and AND of the RTL. ``flow/final_slack.tcl`` writes the worst setup and hold slack of
+each corner on the final parasitics, because the flow's own report gives only the worse of the two.
+
+The controller places in 89.9 by 89.9 um at 45 percent utilisation, 304 cells after synthesis (60
+flip-flops and the clock gate), 440 after routing without fill. A run takes about 5 minutes on one
+thread, most of it in routing. In ``signoff sim signoff/grovedac.toml flow`` on commit 61d037d the
+setup slack was 27.46 ns slow and 29.03 ns fast, the hold slack 0.387 ns slow and 0.102 ns fast, and
+the routed block had no DRC or antenna violation. The clock gate's own checks, read from the same
+result, leave 46.65 ns of setup and 0.63 ns of hold.
+
+The real-number model
+---------------------
+
+``model/grovedac_model.sv`` holds two modules. ``grovedac_array`` is the array, the front end and the
+latch in real currents, read from a parameter file. ``grovedac_model`` runs the controller's RTL
+against it from reset to RDY, sweeps the 256 codes with the found trims and again with every trim at
+code 8, and plays 4,096 samples of a full-scale tone of 389 cycles through the loads. The latch takes
+the sign of the mirrored reference less the selected cell's current into CAL at its trim, on the
+rising edge of STROBE. Each output settles to
+
+.. math::
+
+   V = \frac{V_{DDA} - R\,(I_0 - G\,V_0)}{1 + R\,G}
+
+where I0 and G are the sums of the current and output conductance of the cells on that side, read at
+V0, and R is 250 ohm. Between samples each output moves by the exact step response of R and its
+0.5 pF. OUTN takes each cell's OUTP reading, because the two switches of a pair are drawn alike.
+
+``tb/model_dc.sp`` takes the parameters in one ngspice call of 134 operating points on the extracted
+array, with the bias and front end as schematics and the bench reference of the transistor benches:
+each unary cell into CAL at its 16 trim codes with CAL held at the REF level, the same cell into OUTP,
+each cell's output conductance from two OUTP levels, each binary cell into OUTP at three levels, the
+REF sum, and the mirror's output over its input. A binary cell's current into REF is its OUTP
+current with OUTP held at the REF level, because REFEN steers every binary cell to REF at once. The
+extra LSB is the REF sum less the binary cells. ``.option rshunt=1e12`` cut an operating point from
+about 46 Newton iterations to 29 and moved no reading by more than 2 pA. A run costs 26 to 46 CPU
+seconds, of which the model takes 0.03 s.
+
+At tt without mismatch (``signoff sim``, tree of commit 819645a) the model read 0.134 LSB of INL after
+calibration and 0.110 LSB before, every cell at trim code 6 (balance 6.92), a mirror error below
+0.001 percent, a reference of 31.87 LSB and SFDR of 67.36 dBc. The search keeps the highest code at
+which a cell is still weaker than the reference, so a calibrated cell sits up to one step low, and
+without mismatch that alone gives about 0.13 LSB. The ideal codes of the 4,096-sample tone give 67.40
+dBc, so the model's SFDR is set by the 8-bit record and not by the array.
+
+``tb/agree`` runs the codes sequence on the core with the extracted array and the model with every
+trim at code 8, both from the same run folder, and compares the differential output at the 32 spread
+codes over the same hold windows. At tt (tree of commit 819645a) the worst difference was 0.181 LSB
+at code 0, with full scale 1.2743 mA on transistors and 1.2753 mA in the model. The first DC deck fed
+the bias from a PMOS mirror, like ``array_dc``, and its reference sat 0.3 percent below that of the
+transistor benches. That is 0.8 LSB at full scale, so the DC deck now takes the same bench reference
+as the transistor benches.
+
+The controller's bench runs around ``grovedac_array`` with the parameters of a model run at tt without
+mismatch (``tests/cases/model_tt.params``). The bench moves each cell's CAL currents so that the cell
+balances at its own target code, and expects the highest code at which the cell is still below the
+reference. The planted search fault gives 203 failed checks there.
+
+The binary-unit fault
+---------------------
+
+The circuit fault leaves one unit out of the 16 LSB binary cell in the schematic and the layout, so
+that cell sinks 14 LSB and the reference 30 LSB. The unary cells reach at most 1 LSB below their
+balance, so the search ends at code 0 and every cell stays near 31 LSB, one LSB above the reference.
+From the offsets and steps that ``array_dc`` measured at each corner without mismatch in the CI run of
+e06112e, the arithmetic below gives the endpoint INL that the model must then show.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - offset at mid code (LSB)
+     - step (LSB)
+     - calibrated cell (LSB)
+     - INL without the fault (LSB)
+     - INL with the fault (LSB)
+   * - tt
+     - 0.077
+     - 0.1342
+     - 31.07
+     - 0.11
+     - 1.52
+   * - ss
+     - 0.079
+     - 0.1312
+     - 31.10
+     - 0.10
+     - 1.53
+   * - ff
+     - 0.074
+     - 0.1370
+     - 31.05
+     - 0.11
+     - 1.51
+
+Each clears 0.75 LSB by more than 0.7 LSB. The patched layout still matches its schematic in
+netgen, because the left-out unit becomes a dummy. The model bench on a patched copy of commit
+819645a read 1.439, 1.441 and 1.439 LSB at tt, ss and ff without mismatch, and SFDR of 50.6 dBc.
+
+The transistor tone
+-------------------
+
+``make tone`` plays 256 samples of a full-scale tone of 25 cycles (19.53 MHz) through the core at tt
+with the extracted array and trims at mid code, and reads each sample as the mean of the differential
+output over its whole CLK period, so the switching transients stay in the record. It runs outside CI.
+On commit 5d53705 it read 59.69 dBc with an amplitude of 1.2576 mA, in 11.6 CPU minutes. For the same
+record the model at tt without mismatch (tree of commit 819645a) gives 58.59 dBc with every trim at
+code 8 and 59.36 dBc calibrated, and the ideal codes alone give 58.89 dBc. A record this short is
+limited by the 8-bit codes, so the two agree within about 1 dB and neither shows a dynamic spur above
+the rounding of the codes.
+
 Simulation time of the startup bench
 ------------------------------------
 

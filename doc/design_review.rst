@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before any design work, by reading it against the specification and working
 concrete cases through it. A second reading added cases S1 to S3. After the first cut landed, its netlists and waveforms were
 read and the changed plan reviewed again, which added R11 to R16. D1 was found later in the runs of the
-drawn array. Each finding below gives the
+drawn array, and D2 and D3 while the model and the synthesised controller were built. Each finding below gives the
 failing case, its severity, the fix, the test or run that covers it and its status in the run named
 in the README's table of results.
 
@@ -24,8 +24,8 @@ in the README's table of results.
      - The controller gates its own clock in power-down and after RDY, so only the EN synchroniser
        toggles.
      - ``ctrl_bench`` checks that the gated clock is still in power-down and after RDY (met).
-       ``pd_current`` covers VDDA and the interface inverters only until the controller is
-       synthesised, which stays on the pending list.
+       ``pdown`` and ``power`` simulate the synthesised controller from the kit's cell netlists, so
+       ``pd_current`` and ``power`` cover the whole macro (see the README).
    * - R2
      - EN high before RST_N is released, or EN dropped after two cells: the search never runs again
        and cells keep code 0.
@@ -74,7 +74,7 @@ in the README's table of results.
        bias wait.
      - medium
      - The mirror budget is 1 percent at 3 sigma, INL is budgeted at 0.5 LSB.
-     - ``inl_cal`` with the mirror ratio from its own DC bench (not built, pending).
+     - ``inl_cal`` with the mirror ratio from the model's DC bench in every sample (see the README).
    * - R9
      - A latch whose outputs cross low turns both NMOS switches off together, and the tail returns as
        a glitch larger than the major-carry step.
@@ -149,14 +149,16 @@ in the README's table of results.
        too close to the limit to be a reliable fault.
      - medium
      - The circuit fault is one unit left out of the 16 LSB binary cell, about 1.5 LSB of INL.
-     - Not built: it waits for the model and ``inl_cal`` (pending).
+     - The fault entry on ``inl_cal``. By arithmetic from ``array_dc`` it gives 1.51 to 1.53 LSB at the
+       three corners without mismatch, and the model read 1.44 LSB at each (design notes).
    * - R16
      - A fixed seed draws other values in another deck, so decisions cannot be predicted from the
        DC bench of the same sample.
      - medium
      - Decisions are judged only against the integrated difference of their own run, and the model is
        compared with the transistors only without mismatch.
-     - The decision trace on the startup bench (met). ``model_agree`` is not built (pending).
+     - The decision trace on the startup bench (met), and ``model_agree`` at tt without mismatch
+       (see the README).
    * - D1
      - At a cold start RDY rose on the CLK_CAL edge that returns cell 7 from CAL to the output, about
        5 ns before the output was within 1 LSB of full scale.
@@ -164,3 +166,19 @@ in the README's table of results.
      - RDY rises one CLK_CAL cycle after the last cell leaves CAL, so a cold start takes 6.60 us.
      - ``ctrl_bench`` fails when RDY rises within half a cycle of a cell on the CAL bus (met), and
        ``cold_rdy_order`` at every corner and sample (see the README).
+   * - D2
+     - The model's DC deck fed the bias from a PMOS mirror, as ``array_dc`` does, and its reference
+       sat 0.3 percent below that of the transistor benches, about 0.8 LSB at full scale against the
+       0.3 LSB of ``model_agree``.
+     - medium
+     - The DC deck takes the same 10 uA bench reference as the transistor benches.
+     - ``model_agree`` at tt (see the README).
+   * - D3
+     - The gate-level controller under ``ctrl_bench`` with the kit's zero-delay functional models ends
+       the cold start one CLK_CAL cycle early (6,550 against 6,600 ns), because the gated clock
+       reaches its flops a delta cycle after CLK_CAL.
+     - low
+     - None in the RTL. The routed controller meets hold at both corners with the clock gate timed
+       as the kit's dlclkp.
+     - ``flow_hold_slow`` and ``flow_hold_fast`` (see the README). A gate-level run with
+       back-annotated delays was not made, and the item stays on the pending list.

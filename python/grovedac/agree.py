@@ -4,13 +4,8 @@ A command bench: the transistor run is tb/agree.sp around the core fixture, the 
 the DC points of tb/model_dc.sp in the same run folder, and both read the same extracted array.
 """
 
-import os
-import re
-import resource
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from grovedac import model, stimulus
 from grovedac.benches import held_levels
@@ -86,21 +81,7 @@ def run(folder, header, netlist, vdda):
 
 
 def main():
-    try:
-        environment = {name: os.environ[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST", "VDD")}
-    except KeyError as error:
-        print(f"error: agree: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    try:
-        result = run(environment["DIR"], environment["HEADER"], environment["NETLIST"], float(environment["VDD"]))
-    except MeasurementError as error:
-        print(f"error: agree: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"agree: ngspice and the model took {usage.ru_utime + usage.ru_stime:.1f} CPU seconds", file=sys.stderr)
-    return 0
+    return model.command_bench("agree", run)
 
 
 if __name__ == "__main__":

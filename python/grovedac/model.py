@@ -237,22 +237,27 @@ def run(folder, header, netlist, vdda, model=MODEL):
     return figures(run_model(folder, values, model), values)
 
 
-def main():
+def command_bench(name, run_bench):
+    """Runs a command bench in $SIGNOFF_DIR and prints its figures as "name = value" lines."""
     try:
-        environment = {name: os.environ[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST", "VDD")}
+        environment = {key: os.environ[f"SIGNOFF_{key}"] for key in ("DIR", "HEADER", "NETLIST", "VDD")}
     except KeyError as error:
-        print(f"error: model: {error.args[0]} is not set", file=sys.stderr)
+        print(f"error: {name}: {error.args[0]} is not set", file=sys.stderr)
         return 2
     try:
-        result = run(environment["DIR"], environment["HEADER"], environment["NETLIST"], float(environment["VDD"]))
+        result = run_bench(environment["DIR"], environment["HEADER"], environment["NETLIST"], float(environment["VDD"]))
     except MeasurementError as error:
-        print(f"error: model: {error}", file=sys.stderr)
+        print(f"error: {name}: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"model: ngspice and the model took {usage.ru_utime + usage.ru_stime:.1f} CPU seconds", file=sys.stderr)
+    print(f"{name}: ngspice and the model took {usage.ru_utime + usage.ru_stime:.1f} CPU seconds", file=sys.stderr)
     return 0
+
+
+def main():
+    return command_bench("model", run)
 
 
 if __name__ == "__main__":

@@ -23,7 +23,11 @@ only restarts the bias.
 
 The current-source array is drawn (`layout/unary_array.py`), and every bench that holds it
 simulates its extracted netlist. The other blocks are simulated as schematics with junction areas
-and estimated wire loads.
+and estimated wire loads. The controller runs through d_cosim in the startup bench and from the
+kit's standard-cell netlists in the power and power-down benches, and goes through the kit's stock
+OpenROAD flow (`flow/`). A real-number SystemVerilog model (`model/grovedac_model.sv`), fed with DC
+operating points of the extracted array at each corner and mismatch sample, runs the controller's
+RTL and gives the static linearity over all 256 codes and the SFDR.
 
 ## Results
 
@@ -109,27 +113,35 @@ own rows in `signoff/grovedac.toml`, and holds the drawn array alone to DRC, LVS
 `signoff/unary_array.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason.
 
-The other tools are the machine's own: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic,
-netgen, KLayout and the sky130A kit under `$PDK_ROOT`.
+The other tools are the machine's own: ngspice 45 with d_cosim, Verilator, Icarus Verilog, yosys,
+OpenROAD with the stock flow under `$FLOW_HOME` (platform sky130hd), Magic, netgen, KLayout and the
+sky130A kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
 | spice/ | one subcircuit a file (`unary_array.sp` holds the whole current-source array), `grovedac_core.sp` (all analog blocks) and `grovedac.sp` (with the controller through d_cosim) |
-| rtl/ | `grovedac_ctrl.sv`, its clock gate, and the d_cosim wrapper |
-| tb/ | ngspice benches and the controller's SystemVerilog benches |
-| python/grovedac/ | gm/ID, mismatch and delay tables, bench stimulus, waveform measurements, the minutes of each bench of a sign-off run |
+| rtl/ | `grovedac_ctrl.sv`, its clock gate, the d_cosim wrapper and the yosys script of the standard-cell netlist |
+| model/ | the real-number model of the array, front end and latch around the controller's RTL |
+| flow/ | the controller's configuration, constraints and run script for the stock OpenROAD flow |
+| tb/ | ngspice benches, the command benches `model`, `agree` and `flow`, the controller's SystemVerilog benches, and the benches run outside CI (`tb/outside.toml`) |
+| python/grovedac/ | gm/ID, mismatch and delay tables, bench stimulus, waveform measurements, the model's parameters and figures, the flow's report reader, the standard-cell netlist writer, the datasheet table and plots, the minutes of each bench of a sign-off run |
 | layout/ | the gdstk script that draws the unary array, and the script of its picture |
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn array alone), the copied limits and the pending list |
 | doc/ | datasheet, design review, design notes |
-| tests/ | pytest of the measurement code, planted faults in `tests/faults/` |
+| tests/ | pytest of the measurement code, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 
 ## Make targets
 
 | Target | What it does |
 | --- | --- |
-| `make all` | gm/ID tables, bench stimulus, the Verilator library for d_cosim, the controller benches, the array layout |
+| `make all` | gm/ID tables, bench stimulus, the Verilator library for d_cosim, the model, the standard-cell controller, the controller benches, the array layout |
+| `make model` | `build/model/grovedac_model`, the real-number model under Verilator |
+| `make cells` | the controller synthesised onto sky130_fd_sc_hd, as a SPICE subcircuit in `build/ctrl/`, with the `.ic` file of its state after RDY |
+| `make flow` | the controller through the stock OpenROAD flow, with its slack and violations |
+| `make tone` | a 256-sample tone through the core on transistors at tt, and the model's SFDR for the same record, outside CI |
+| `make noise` | the StrongARM's noise estimate from `.noise` at the three corners, outside CI |
 | `make layout` | `build/layout/unary_array.gds`, the drawn unary array |
 | `make picture` | `doc/unary_array.png` from that layout, through KLayout |
 | `make tables` | `build/tables/`: gm/ID of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, ss and ff, mismatch at tt, inverter delays |
@@ -139,4 +151,4 @@ netgen, KLayout and the sky130A kit under `$PDK_ROOT`.
 | `make typical` | the startup bench at typical without mismatch |
 | `make startup_mismatch` | the startup bench at five mismatch samples a corner, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of process, temperature, supply and passives beyond the three corners (`tb/crossings.toml`), outside CI |
-| `make plots` | the datasheet plots from the waveforms of the last sign-off run |
+| `make plots` | the datasheet plots from the waveforms of the last sign-off run and of `make tone` |
