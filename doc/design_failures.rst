@@ -18,7 +18,7 @@ The first startup run cost about 50 minutes at typical, about 47 time points eac
 9.5 us. XSPICE devices also cut trtol from 7 to 1. The clock buffer now parks CK while REF_EN is
 high, the bench stops CLK in power-down as the system does, and ``xtrtol=7`` restores the usual
 trtol. With the extracted array the bench still takes 11 CPU minutes a run alone, 21.5 in the CI run of
-ad653d4 and 40.3 in the CI run of e06112e,
+ad653d4, 40.3 in the CI run of e06112e and 41.8 in that of 3c6e3a5,
 against 10, and the time points of each phase are given in the design notes.
 
 Bias cascode gate too high

@@ -498,8 +498,8 @@ instead of 83, although REF_EN parks CK. CLK keeps running in the bench, because
 The controller's d_cosim events add the points at each CLK_CAL edge. Three changes cut the run
 without touching a tolerance: the power-down is 300 ns instead of 500, the warm wake-up window ends
 500 ns after EN, and each controller output driver is one device a side. A run alone took 11.2 CPU minutes at 18,777 points (tt, mismatch sample 1,
-before the pulse clock of the steps), and 21.5 minutes a run in the CI run of ad653d4 and 40.3 in that of
-e06112e, with eight simulations at once.
+before the pulse clock of the steps), and 21.5 minutes a run in the CI run of ad653d4, 40.3 in that of
+e06112e and 41.8 in that of 3c6e3a5, with eight simulations at once.
 Both are over the budget of 10, which stays on the pending list. Some runs spend far more points in
 the search than others: without mismatch at tt the four decisions of cell 4 cost about 4,000 extra
 time points, where the steps grow to about 0.18 ns and are rejected again and again, and the CI run's

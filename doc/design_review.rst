@@ -85,8 +85,8 @@ in the README's table of results.
      - The startup bench may take 10 to 25 minutes a run.
      - medium
      - Save only the nodes that figures need, budget 10 minutes a run, record the time.
-     - CPU minutes of each bench in the README. The startup bench takes 40.3 CPU minutes a run in
-       CI, over the budget, and stays on the pending list (see R14).
+     - CPU minutes of each bench in the README. The startup bench took 41.8 CPU minutes a run in
+       the CI run of 3c6e3a5, over the budget, and stays on the pending list (see R14).
    * - S1
      - CMP stuck at 1 ends every search at code 15. The raw spread of the cells still passes
        ``unary_agree``, and the model runs its own search, so no row sees the 1.3 LSB INL.
@@ -143,7 +143,7 @@ in the README's table of results.
      - Budget in CPU minutes over every run, faults included: startup 10 a run, CI 150 in all. The
        startup_tt row is dropped. The time points of each phase were counted before anything was
        changed.
-     - CPU minutes of each bench in the README, from the CI run (not met: startup 40.3 CPU minutes a run, 324 in all and 50 minutes of wall time, pending). Bypass, a looser reltol and more damping (xmu=0.4) were tried and rejected, with their effects in the design notes.
+     - CPU minutes of each bench in the README, from the CI run (not met: startup 41.8 CPU minutes a run, the model bench 95 CPU seconds in its longest run, 396 in all and 60 minutes of wall time, pending). Bypass, a looser reltol and more damping (xmu=0.4) were tried and rejected, with their effects in the design notes.
    * - R15
      - With a reach of 1 LSB each way, a doubled extra LSB is trimmed out to about 0.85 LSB of INL,
        too close to the limit to be a reliable fault.

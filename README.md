@@ -31,31 +31,45 @@ RTL and gives the static linearity over all 256 codes and the SFDR.
 
 ## Results
 
-All figures are from one run of `.ci/run` on a clean clone of commit e06112e (2026-12-22), with the
-unary array extracted from its layout (C only) and every other block on the schematic with junction
-areas and estimated wire loads. Rows on the startup bench are the worst of two fixed-seed mismatch
-samples at each corner, and `trim_reach_low` and `trim_reach_high` the worst of 30 samples at tt. The
-corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C) and ff (1.89 V, 85 C); `ref_match_hot` runs at ss,
-85 C, 1.71 V and `cal_window_low_supply` at ff, 85 C, 1.71 V. The verdict of that run was SIGNOFF OPEN
-for grovedac (31 of 39 rows met, the other eight not built and on `signoff/pending`), and SIGNOFF PASS
-for unary_array (zero DRC errors in KLayout and Magic, an LVS match, its two rows met at every corner,
-and the strapped unit caught by LVS). Both planted faults of grovedac were caught.
+All figures are from one run of `.ci/run` on a clean clone of commit 3c6e3a5 (2026-12-22 and 23), with the
+unary array extracted from its layout (C only), every other block on the schematic with junction
+areas and estimated wire loads, and the controller through d_cosim in the startup bench and on the
+kit's standard cells in `power` and `pdown`. The model rows are the worst of ten fixed-seed mismatch
+samples at each corner, rows on the startup bench the worst of two, and `trim_reach_low` and
+`trim_reach_high` the worst of 30 samples at tt. The corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C)
+and ff (1.89 V, 85 C); `ref_match_hot` runs at ss, 85 C, 1.71 V and `cal_window_low_supply` at ff,
+85 C, 1.71 V. The flow rows come from one run of the stock flow, which times its slow and fast
+Liberty corners together. The verdict was SIGNOFF PASS for grovedac (every row met, and the three
+planted faults caught, among them the binary unit left out, at 1.24 to 1.60 LSB of `inl_cal`) and
+SIGNOFF PASS for unary_array (zero DRC errors in KLayout and Magic, an LVS match, its rows met at
+every corner, and the strapped unit caught by LVS). Stretch rows are marked; they gate nothing.
 
 | Row | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- |
-| cold_start | startup.t_cold_us | at most 10 us | 6.600 | 6.600 | 6.600 |
+| inl_cal | model.inl_lsb | at most 0.75 LSB | 0.2546 | 0.3019 | 0.2371 |
+| inl_cal_stretch | model.inl_lsb | at most 0.5 LSB (stretch) | 0.2546 | 0.3019 | 0.2371 |
+| inl_raw | model.inl_raw_lsb | printed (stretch) | 0.4389 | 0.5071 | 0.4036 |
+| sfdr | model.sfdr_dbc | at least 50 dBc | 64.54 | 63.21 | 65.79 |
+| sfdr_stretch | model.sfdr_dbc | at least 56 dBc (stretch) | 64.54 | 63.21 | 65.79 |
+| cold_start | startup.t_cold_us | at most 10 us | 6.6 | 6.6 | 6.6 |
 | unary_agree | startup.spread_lsb | at most 0.5 LSB | 0.1495 | 0.1277 | 0.1129 |
 | warm_wake | startup.t_warm_ns | at most 500 ns | 350.2 | 350.2 | 350.1 |
 | carry_settle | carry.t_settle_ns | at most 3 ns | 0.6378 | 0.7293 | 0.5196 |
 | static_error | codes.err_lsb | at most 0.5 LSB | 0.08997 | 0.09246 | 0.08715 |
 | full_scale | codes.fs_ma | 1.2544 to 1.3056 mA | 1.275 |  |  |
-| power | power.power_mw | at most 7.5 mW | 3.084 |  |  |
-| pd_current | pdown.i_pd_ua | at most 5 uA |  |  | 0.2401 |
+| power | power.power_mw | at most 7.5 mW | 3.087 |  |  |
+| pd_current | pdown.i_pd_ua | at most 5 uA |  |  | 1.71 |
+| model_agree | agree.err_lsb | at most 0.3 LSB | 0.1814 |  |  |
 | ctrl_bench | ctrl_bench.failures | at most 0 | 0 |  |  |
 | ctrl_reset | ctrl_reset.unknown_outputs | at most 0 | 0 |  |  |
+| flow_setup_slow | flow.setup_slack_slow_ns | at least 0 ns | 27.46 |  |  |
+| flow_setup_fast | flow.setup_slack_fast_ns | at least 0 ns | 29.03 |  |  |
+| flow_hold_slow | flow.hold_slack_slow_ns | at least 0 ns | 0.3874 |  |  |
+| flow_hold_fast | flow.hold_slack_fast_ns | at least 0 ns | 0.1019 |  |  |
+| flow_violations | flow.violations | at most 0 | 0 |  |  |
 | decisions_wrong | startup.decisions_wrong | at most 0 | 0 | 0 | 0 |
 | decision_order | startup.order_breaks | at most 0 | 0 | 0 | 0 |
-| decision_margin | startup.decision_min_mv | printed | 1.198 | 0.387 | 0.105 |
+| decision_margin | startup.decision_min_mv | printed (stretch) | 1.198 | 0.387 | 0.105 |
 | cold_rdy_order | startup.cold_rdy_margin_ns | at least 0 ns | 44.74 | 44.84 | 41.16 |
 | warm_rdy_order | startup.warm_rdy_margin_ns | at least 0 ns | 79.31 | 90.99 | 73.26 |
 | unary_inl | startup.inl_steps_lsb | at most 0.75 LSB | 0.1637 | 0.1899 | 0.1272 |
@@ -76,22 +90,38 @@ and the strapped unit caught by LVS). Both planted faults of grovedac were caugh
 | cal_decision_high | frontend.cmp_pos | at least 1 | 1 | 1 | 1 |
 | cal_decision_low | frontend.cmp_neg | at most 0 | 0 | 0 | 0 |
 
-Rows of the specification that are not built yet, and so not measured: `inl_cal`, `sfdr` and their
-stretch rows (the real-number model), `model_agree` (the agree bench), and the five flow rows of the
-controller. `pd_current` and `power` cover VDDA and the controller's interface inverters only, because
-the controller draws no current inside d_cosim.
+The model and the transistors are compared only at tt without mismatch, because a fixed seed draws
+other values in another deck. Outside CI, `make tone` played 256 samples of a full-scale tone through
+the core on transistors at tt with the extracted array and trims at mid code: 59.7 dBc on commit
+5d53705, against 58.6 dBc from the model for the same record and 58.9 dBc from the ideal codes.
 
-CPU minutes of each bench in that run, summed over its runs (wall time of each single-threaded run,
-up to eight at once on 8 cores): startup 241.9 (six runs, 40.3 a run), frontend 27.2, codes 18.6,
-carry 11.6, array_dc 6.9 (33 runs), power 3.5, driver_cross 3.4, datapath 2.5, bias_settle 1.8, pdown
-1.2, ref_match 0.4, ctrl_bench and ctrl_reset 0.3, the two planted faults of grovedac 3.2, and the
-whole unary_array configuration (DRC, LVS, extraction, array_dc at three corners, its fault) 1.1.
-Their sum is 323.6 CPU minutes. GNU time gave 324.4 CPU minutes (user and system) for the whole
-`make check`, in 50.2 minutes of wall time. The same benches cost about half as much in the CI run of
-ad653d4 in an earlier session (171 CPU minutes, 21.5 a startup run, 26.4 minutes of wall time),
-so the speed of the machine under load moved these figures by a factor of two between the runs. The startup bench (budget
-10 CPU minutes a run), the sum (budget 150) and the wall time (budget 30 minutes) are all over their
-budgets, which stays on `signoff/pending`.
+CPU minutes of each bench in that run, summed over its runs from the run folders (wall time of each
+single-threaded run, up to eight at once on 8 cores): startup 251.0 (six runs, 41.8 a run), model
+36.7 (30 runs), frontend 26.8, codes 18.1, power 17.8, carry 10.5, array_dc 7.4 (33 runs), flow 5.3,
+pdown 5.0, agree 4.4, driver_cross 3.7, datapath 2.1, bias_settle 2.0, ref_match 0.6, ctrl_bench and
+ctrl_reset 0.5, the three planted faults of grovedac 13.2 (the binary unit 7.8, the thermometer gate
+5.0, the search sign 0.5), and the whole unary_array configuration (DRC, LVS, extraction, array_dc at
+three corners, its fault) 0.8. Their sum is 405.8 minutes. GNU time gave 395.7 CPU minutes (user and
+system) for the whole `make check`, in 59.7 minutes of wall time. The model bench's own count of
+its CPU time (ngspice and the model, from rusage) was 42.7 s a run on average and 95 s at most. The
+startup bench (budget 10 CPU minutes a run), the model bench in 4 of its 30 runs (budget 1 CPU
+minute a run), the sum (budget 150) and the wall time (budget 30 minutes) are over their budgets,
+which stays on `signoff/pending`. An earlier run of `.ci/run` on commit 0a9041a, which differs in the
+runner of the two command benches, the benches run outside CI and the documents, gave the same
+figures in 423.4 CPU minutes and 65.5 minutes.
+
+## Release
+
+`signoff run --release` holds every check to the release bars, with nothing open. It was run on
+unary_array (tree of commit 3c6e3a5) and gave SIGNOFF PASS. It was not run on grovedac, whose whole
+run costs about 420 CPU minutes. In the CI run above every row and check of grovedac passed and no
+item of either configuration stands in `signoff/pending`, so no row or check of either
+configuration was open in that run. The pending list holds five items of the project's own: the startup
+bench's budget of 10 CPU minutes a run and the CI budget of 150 CPU minutes and 30 minutes of wall
+time, both missed after three recorded attempts, the model bench's budget of 1 CPU minute a run,
+missed in 4 of 30 runs, the gate-level timing of the controller in zero-delay simulation, and the
+controller's missing junction leakage. They are budgets and
+estimates of the design, not rows of the specification, and they stay open until they are met.
 
 ## Use
 
