@@ -127,8 +127,10 @@ test:
 clean:
 	rm -rf $(BUILD)
 
-# the project's test command: unit tests, then the sign-off of every configuration
+# the project's test command: unit tests, then the sign-off of every configuration; the venv comes
+# first on PATH, so that every post script and command bench runs its python3
 check: all
 	cd python && $(PYTHON) -m pytest -q ../tests
+	export PATH="$(CURDIR)/$(VENV)/bin:$$PATH"; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 	cd python && $(PYTHON) -m grovedac.runtimes $(addprefix ../$(BUILD)/signoff/,$(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))

@@ -183,21 +183,35 @@ def test_startup_sequence_places_steps():
     assert stimulus.edge_time(len(codes) - 1) >= stimulus.STARTUP_END
 
 
-def test_carry_bench_on_exponential_steps(tmp_path):
+def carry_wave(path, tau, dead=()):
+    """Exponential 127/128 steps; the steps at the samples in dead do not move the output."""
     codes = stimulus.carry_sequence()
-    tau = 0.2e-9
     time = np.arange(0, stimulus.edge_time(len(codes)) + 1e-9, 5e-12)
     level = np.full_like(time, 127 * 5e-6)
     for sample in range(1, len(codes)):
         if codes[sample] != codes[sample - 1]:
             after = time >= stimulus.edge_time(sample)
-            step = (codes[sample] - codes[sample - 1]) * 5e-6
+            step = 0.0 if sample in dead else (codes[sample] - codes[sample - 1]) * 5e-6
             level[after] += step * (1 - np.exp(-(time[after] - stimulus.edge_time(sample)) / tau))
-    write_wrdata(tmp_path / "carry.dat", ["time", "i(vloadp)", "i(vloadn)"], [time, level, 1.275e-3 - level])
+    write_wrdata(path / "carry.dat", ["time", "i(vloadp)", "i(vloadn)"], [time, level, 1.275e-3 - level])
+
+
+def test_carry_bench_on_exponential_steps(tmp_path):
+    tau = 0.2e-9
+    carry_wave(tmp_path, tau)
     figures = benches.carry_figures(tmp_path)
     # a 1 LSB step settles to 0.5 LSB after tau ln 2
     assert figures["t_settle_ns"] == pytest.approx(tau * math.log(2) * 1e9, rel=0.02)
     assert figures["step_lsb"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_carry_bench_with_a_missing_step_fails(tmp_path):
+    codes = stimulus.carry_sequence()
+    steps = [sample for sample in range(len(stimulus.PREAMBLE) + stimulus.CARRY_HOLD + 1, len(codes))
+             if codes[sample] != codes[sample - 1]]
+    carry_wave(tmp_path, 0.2e-9, dead={steps[1]})
+    with pytest.raises(MeasurementError, match="under 0.9 LSB"):
+        benches.carry_figures(tmp_path)
 
 
 def staircase(codes, first_sample, grid):

@@ -23,6 +23,8 @@ DECISIONS = CELLS * TRIM_BITS
 # five sigma of the StrongARM's offset at ff (4.2 mV), and under half of one trim step (46 mV at tt)
 DECISION_RESOLUTION = 20e-3
 
+MIN_CARRY_STEP = 0.9
+
 
 def held_levels(wave, vector, codes, hold, first_sample=0, periods=1):
     """Output averaged over whole CLK periods at the end of each hold, by code (a code held twice keeps its last)."""
@@ -73,6 +75,10 @@ def carry_figures(folder):
         steps.append(abs(final - before) / (2 * I_LSB))
     if not steps:
         raise MeasurementError("no 127/128 step in the carry sequence")
+
+    # a step that never leaves its band would read as settled at once
+    if min(steps) < MIN_CARRY_STEP:
+        raise MeasurementError(f"a 127/128 step moved the output by {min(steps):.3f} LSB, under {MIN_CARRY_STEP} LSB")
     return {"t_settle_ns": worst_time * 1e9, "step_lsb": min(steps)}
 
 
