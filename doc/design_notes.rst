@@ -231,7 +231,8 @@ synchroniser still shows the old value. A cold start waits sixteen cycles with R
 runs 28 decisions of four cycles. The edge that ends the last decision returns cell 7 from CAL to
 the output, and RDY rises one cycle later (``cold_rdy_order`` holds it behind the output). A warm wake-up waits four cycles and raises RDY 300 to 350 ns after
 EN, depending on the phase of EN, once VBN has settled (``warm_rdy_order`` holds RDY behind the output). The controller gates its own clock in power-down and after RDY, so only the two synchronisers
-toggle. All outputs come from flip-flops.
+toggle. Every output but PD and RDY comes straight from a flip-flop. PD is EN inverted, and RDY is the
+registered RDY gated by EN and by the sticky flag, so neither waits for a clock.
 
 The output is not valid before RDY. In the startup bench at tt without mismatch (``signoff sim`` on commit
 4a63162, extracted array) the output current of a warm wake-up starts to rise 150 ns after EN, overshoots to

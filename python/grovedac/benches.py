@@ -20,7 +20,7 @@ CELLS = 7
 TRIM_BITS = 4
 DECISIONS = CELLS * TRIM_BITS
 
-# five sigma of the StrongARM's offset at ff (4.2 mV), and under half of one trim step (46 mV at tt)
+# far beyond the StrongARM's offset (latch_offset bench), and under half of one trim step (46 mV at tt)
 DECISION_RESOLUTION = 20e-3
 
 MIN_CARRY_STEP = 0.9

@@ -1,8 +1,9 @@
-"""Minutes spent by each bench of a sign-off run, from the command and log files that it leaves.
+"""Wall minutes spent by each bench of a sign-off run, from the command and log files that it leaves.
 
 Every tool run that signoff starts writes NAME.cmd when it is launched and NAME when it ends, so
 the time between the two is that run's wall time. ngspice runs on one thread and signoff starts no
-more runs than cores, so for a simulation this is its CPU time.
+more runs than cores, so a simulation's wall time is close to its CPU time, but not the same: GNU
+time's total of .ci/run is the CPU figure.
 """
 
 import argparse
@@ -26,7 +27,7 @@ def run_minutes(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="minutes of each bench of sign-off runs")
+    parser = argparse.ArgumentParser(description="wall minutes of each bench of sign-off runs")
     parser.add_argument("folders", nargs="+", type=Path, help="build/signoff/NAME folders")
     args = parser.parse_args(argv)
     total = 0.0
@@ -39,9 +40,9 @@ def main(argv=None):
             print(f"error: {folder} holds no finished run", file=sys.stderr)
             return 1
         for group, (count, minutes) in sorted(groups.items()):
-            print(f"{folder.name:12s} {group:40s} {count:4d} runs {minutes:8.2f} min")
+            print(f"{folder.name:12s} {group:40s} {count:4d} runs {minutes:8.2f} wall min")
             total += minutes
-    print(f"{'total':12s} {'':40s} {'':9s} {total:8.2f} min")
+    print(f"{'total':12s} {'':40s} {'':9s} {total:8.2f} wall min")
     return 0
 
 
