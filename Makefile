@@ -34,7 +34,7 @@ CROSSINGS := slow_cold,fast_hot_low,slow_hot_low,slow_passives_low,fast_passives
 crossings: all
 	mkdir -p $(BUILD)/crossings
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim -j 2 tb/crossings.toml bias_settle array_dc driver_cross \
-		datapath frontend ref_match --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings/sim \
+		datapath frontend ref_match headroom --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings/sim \
 		> $(BUILD)/crossings/sim.log 2>&1; status=$$?; \
 	$(PYTHON) tb/crossings_table.py $(BUILD)/crossings/sim/spec/values.csv $(BUILD)/crossings/table.rst \
 		&& exit $$status

@@ -28,21 +28,33 @@ xarray OUTP OUTN CAL REF VDDA VDDA VDDA VDDA VDDA VDDA VDDA VSSA VSSA VSSA VSSA 
 xfrontend REF CAL INTN VSSA VSSA VBN VBC VDDA VSSA cal_frontend
 
 * output loads
-rloadp VDDA OUTP 250
+vloadp VDDA loadp 0
+rloadp loadp OUTP 250
 rloadn VDDA OUTN 250
 cloadp OUTP VSSA 0.5p
 cloadn OUTN VSSA 0.5p
 
 .control
-save v(VBN)
+save v(VBN) i(vloadp)
 tran 0.1n 1.4u 0 0.5n
 meas tran vbn_final avg v(vbn) from=1.3u to=1.4u
+meas tran out_final avg i(vloadp) from=1.3u to=1.4u
 if vbn_final > 0.5
   let vbn_error = abs(v(vbn) / vbn_final - 1)
   meas tran t_settled when vbn_error=0.001 fall=last
   let t_vbn_ns = (t_settled - 200n) * 1e9
   let vbn_v = vbn_final
   print t_vbn_ns vbn_v
+end
+
+* overshoot of VBN and of the array's current into OUTP through the wake
+meas tran vbn_peak max v(vbn) from=200n to=1.3u
+meas tran out_peak max i(vloadp) from=200n to=1.3u
+if out_final > 1m
+  let vbn_peak_pct = (vbn_peak / vbn_final - 1) * 100
+  let out_peak_pct = (out_peak / out_final - 1) * 100
+  let out_final_ma = out_final * 1e3
+  print vbn_peak_pct out_peak_pct out_final_ma
 end
 .endc
 .end

@@ -3,7 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-BENCHES = ["bias_settle", "array_dc", "driver_cross", "datapath", "frontend", "ref_match"]
+BENCHES = ["bias_settle", "array_dc", "driver_cross", "datapath", "frontend", "ref_match", "headroom"]
 
 
 def limit_text(row):
