@@ -70,12 +70,14 @@ $(COSIM): $(RTL) rtl/grovedac_cosim.v
 
 cells: $(CELLS)
 
-# the controller on the kit's hd cells, for the benches that count its supply current
+# the controller on the kit's hd cells, for the benches that count its supply current, with the
+# .ic files of its state after RDY and in power-down
 $(CELLS): $(RTL) rtl/grovedac_ctrl_cells.tcl python/grovedac/gates.py | $(VENV)
 	mkdir -p $(BUILD)/ctrl
 	yosys -q -l $(BUILD)/ctrl/yosys.log -c rtl/grovedac_ctrl_cells.tcl > /dev/null || { tail -20 $(BUILD)/ctrl/yosys.log; exit 1; }
 	cd python && $(PYTHON) -m grovedac.gates ../$(BUILD)/ctrl/grovedac_ctrl.json $(KIT_CELLS) ../$@ \
-		--ready ../$(BUILD)/ctrl/grovedac_ctrl_ready.ic --prefix xdut.xctrl
+		--ready ../$(BUILD)/ctrl/grovedac_ctrl_ready.ic --power-down ../$(BUILD)/ctrl/grovedac_ctrl_power_down.ic \
+		--prefix xdut.xctrl
 
 $(BENCH): $(RTL) model/grovedac_model.sv tb/ctrl_bench.sv
 	mkdir -p $(BUILD)/ctrl

@@ -6,7 +6,7 @@ import gdstk
 GRID = 0.005
 LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
 }
@@ -154,6 +154,8 @@ def mos(width, length, fingers, roles, kind="n", gate_below=False):
     pins.append((-0.33, y, "G"))
     if kind == "nlvt":
         box(cell, "lvtn", -0.18, -0.18, span + 0.18, width + 0.18)
+    if kind == "phvt":
+        box(cell, "hvtp", -0.18, -0.18, span + 0.18, width + 0.18)
     library.add(cell)
     TEMPLATES[key] = (cell, span, width, pins)
     return TEMPLATES[key]
@@ -212,7 +214,7 @@ def trim_fingers(order):
 
 # rows: devices left to right, implants and wells drawn per run of one kind
 
-SIDE = {"n": "n", "nlvt": "n", "ntap": "n", "p": "p", "ptap": "p"}
+SIDE = {"n": "n", "nlvt": "n", "ntap": "n", "p": "p", "phvt": "p", "ptap": "p"}
 
 
 class Row:
@@ -256,7 +258,7 @@ class Row:
         # one well from the first pfet of a run to its n tap
         start = None
         for template, x, nets, directions, kind in self.items:
-            if kind == "p" and start is None:
+            if kind in ("p", "phvt") and start is None:
                 start = x
             if kind == "ntap":
                 box(top, "nwell", start - 0.8, y - 0.5, x + template[1] + 0.6, y + height + 0.7)
@@ -445,7 +447,7 @@ def rows():
         row_b.add(mos(3.75, 0.15, 1, "SD", gate_below=True), {"S": f"spill_{cell}", "D": "VDDA", "G": "VDDA"},
                   {"S": down, "D": down, "G": down})
         row_b.add(tap("p"), {"T": "VSSA"}, {"T": down}, "ptap")
-        for kind, supply in (("n", "VSSA"), ("p", "VDDA")):
+        for kind, supply in (("n", "VSSA"), ("phvt", "VDDA")):
             for bit in range(4):
                 trim = f"TRIM{4 * (cell - 1) + bit}"
                 row_b.add(mos(0.42 if kind == "n" else 0.84, 0.15, 1, "SD", kind), {"S": supply, "D": f"{trim}b", "G": trim},

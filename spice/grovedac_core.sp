@@ -2,7 +2,7 @@
 
 * bias and clock
 xbias IREF PD VBN VBC VDDA VSSA bias
-xclock CLK REFEN CK VDDA VSSA clock_buffer
+xclock CLK REFEN PD CK VDDA VSSA clock_buffer
 
 * decoder
 xdecoder D7 D6 D5 D4 D3 D2 D1 D0 T7 T6 T5 T4 T3 T2 T1 B4 B3 B2 B1 B0 VDDA VSSA thermo_decoder

@@ -46,7 +46,7 @@ rd1 lsb d1 100
 rd0 lsb d0 100
 
 xdec d7 d6 d5 d4 d3 d2 d1 d0 t7 t6 t5 t4 t3 t2 t1 b4 b3 b2 b1 b0 vdda vssa thermo_decoder
-xclk clk vssa ck vdda vssa clock_buffer
+xclk clk vssa vssa ck vdda vssa clock_buffer
 
 * Trunk resistance, 16 um of 0.3 um metal 2 a tap, fed in the middle. Its capacitance is lumped in
 * clock_buffer.

@@ -30,7 +30,7 @@ vdrain drain 0 {vdd-0.16}
 * clock pin, 200 MHz, rising at 1 ns
 vclk clksrc 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
 rclk clksrc clk 100
-xclk clk vssa ck vdda vssa clock_buffer
+xclk clk vssa vssa ck vdda vssa clock_buffer
 
 * data toggles 2.5 ns after every clock edge
 vdata dsrc 0 pulse(0 {vdd} 8.5n 100p 100p 4.9n 10n)

@@ -1,6 +1,6 @@
 import pytest
 
-from grovedac.gates import convert, kit_ports, ready_conditions
+from grovedac.gates import POWER_DOWN, READY, convert, kit_ports, state_conditions
 
 
 def design(cells, ports=None):
@@ -33,8 +33,24 @@ def test_cells_follow_kit_port_order(ports_of):
 
 def test_ready_state_sets_slave_latch(ports_of):
     _, flops = convert(design({"b": flop(3)}), ports_of, "top")
-    assert ready_conditions(flops, "xdut.xctrl") == [
+    assert state_conditions(flops, "xdut.xctrl") == [
         ".ic v(xdut.xctrl.xtrim0.a_1108_47#)=0 v(xdut.xctrl.xtrim0.a_1283_21#)={vddd}"]
+
+
+def test_power_down_state_holds_every_trim_high(ports_of):
+    _, flops = convert(design({"b": flop(3), "c": flop(4)}), ports_of, "top")
+    assert state_conditions(flops, "xdut.xctrl", POWER_DOWN) == [
+        ".ic v(xdut.xctrl.xtrim0.a_1108_47#)={vddd} v(xdut.xctrl.xtrim0.a_1283_21#)=0",
+        ".ic v(xdut.xctrl.xtrim1.a_1108_47#)={vddd} v(xdut.xctrl.xtrim1.a_1283_21#)=0"]
+    assert POWER_DOWN["trim"] == 2**28 - 1
+    assert POWER_DOWN["valid"] == 1 and POWER_DOWN["state"] == 0 and POWER_DOWN["en_sync"] == 0
+    assert POWER_DOWN.keys() == READY.keys()
+
+
+def test_register_without_level_fails(ports_of):
+    _, flops = convert(design({"b": flop(3)}), ports_of, "top")
+    with pytest.raises(ValueError, match="no level given for register trim"):
+        state_conditions(flops, "xdut.xctrl", {"valid": 1})
 
 
 def test_unknown_cell_fails(ports_of):
