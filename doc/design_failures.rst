@@ -156,3 +156,46 @@ before its tone. The operating point now starts every flop of the controller in 
 through ``.ic`` on its slave latch, and the deck prints no power unless RDY stays high and the gated
 clock low through the run. The controller's 3,000 transistors still make the run about four times as
 long as the core alone.
+
+Sample clock running in power-down
+----------------------------------
+
+PD did not stop CK, so with CLK at 200 MHz in power-down the clock trunk and the twelve driver
+latches kept switching. The pdown bench at ff, 85 C with CLK running and every trim at 1111 read
+215.6 uA, 214.1 uA of it from VDDA (``signoff sim`` on commit db857bb). PD is now a third input of
+the clock buffer's pin-stage NOR, so it parks CK high as HOLD does, and the same bench read 2.60 uA.
+
+Plain PMOS leaking with the trims at 1111
+-----------------------------------------
+
+With CK parked, 1.06 uA of VDDA was still drawn at ff, 85 C. The 28 trim inverters of the array hold
+their PMOS off across the whole supply when a bit is 1 (31.8 nA each for a plain pfet of 0.84 um,
+0.06 nA for the hvt one), and so do half of the StrongARM's buffers and SR latch between decisions,
+the front end's reset inverter and the bias's PD inverter. These are now pfet_01v8_hvt, drawn on the
+kit's hvtp layer in the array, and pdown read 1.56 uA, 0.02 uA of it from VDDA.
+
+Output overshoot at the warm wake-up
+------------------------------------
+
+The output overshot by 15 to 17 percent about 190 ns into a warm wake-up. The input cascode of the
+bias had its gate on VBC, which restarts from zero after power-down, so IREF had no path until VBC
+rose, climbed to 1.05 V against 0.86 V settled and then overdrove the copy and the VBC feed. VBC
+overshot and VBN reached 1.29 V against 1.20 V. The input and copy cascodes are now gated from IREF
+itself, and bias_settle reads no overshoot of VBN or of the output at any corner.
+
+VBN diode waiting for VBC
+-------------------------
+
+With the input fixed, the diode's own cascode on VBC still held VBN back while the array's gates
+loaded VBC, and VBN overshot by 4.8 percent at tt and 13 percent at ss (output 11 and 26 percent).
+The diode's cascode now takes a local copy of VBC, and the VBC feed carries 80 uA.
+
+Bias replicas of other geometry
+-------------------------------
+
+Two attempts on the way to the rebuilt bias broke the tracking between corners. A copy stage without
+a cascode, whose drain sat on the PMOS mirror's gate, put full scale at ss 2.9 percent below tt, and
+a VBN diode of two-high stacks drifted -1.4 percent at ss and +1.1 percent at ff against the single
+units of the array. The copy is cascoded from IREF and the VBN diode is single units, like the array.
+A plain pfet in the VBC feed went into triode under VBC (full scale +7 percent, VBN overshoot 45
+percent), so the feed stays lvt.
