@@ -43,9 +43,9 @@ xcascode tail VBC sink VSSA sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 p
 
 * switches
 * lvt keeps tail near 0.83 V at ss, -40 C, 1.71 V with OUTP at 1.39 V, where the cascode
-* keeps 0.30 V above vdsat. The units sit 30 mV below theirs there (49 mV at tt, 42 mV at
-* ff, 51 to 77 mV for the upper unit of a stack), since VBC stays low for the binary
-* cascodes while REF is on.
+* keeps 0.30 V above vdsat. The units' drains sit near 0.42 V there, and the upper unit of
+* the binary bit 0 stack, the least of the array, sits 71 mV below its vdsat (88 mV at tt
+* and at ff), since VBC stays low for the binary cascodes while REF is on.
 * the CAL switch copies the output switches, so the cell sinks the same current
 * into CAL as into OUTP (within 0.05 percent at ss)
 xswitch_outp OUTP SWP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 19 uA/um

@@ -49,6 +49,10 @@ xdevice rd rg rs 0 sky130_fd_pr__nfet_01v8_lvt w={w} l={l} ad={0.29*w} as={0.29*
 
 * one unary cell on OUTP at trim code 8: bit 3 steered to the tail, bits 0 to 2 and the
 * spill dumped; of the two-high stack only the upper unit is meant to be saturated
+* A two-high stack is one channel of twice the length, which pinches off at its drain, in
+* the upper unit, so the stack saturates exactly when its upper unit does, and the upper
+* unit's own VDS - VDSAT is the stack's criterion. It reads 20 to 40 mV below a single
+* unit's at the same drain, because the longer channel saturates closer to its overdrive.
 * A closed steering switch is left out, since it sits in triode on purpose and its finger
 * below sets the current.
 .subckt unary_replica sink stack tail trim_sink bit0 bit1 bit2 bit3 spill t0b t1b t2b vbn vbc outp swp vdda
