@@ -13,6 +13,12 @@ abc -liberty $liberty -dont_use *lpflow*
 opt_clean -purge
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 insbuf -buf sky130_fd_sc_hd__buf_1 A X
+
+# one clock buffer on each clock net, as the flow's clock tree would place: the gated clock's
+# and2_0 alone took 2.5 ns to reach fifty flops, and with mismatch some of them took the next state
+read_liberty -lib $liberty
+setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A
 check -assert
 
 tee -o build/ctrl/cells.stat stat -liberty $liberty
