@@ -1,4 +1,4 @@
-grovedac startup: cold start, unary steps, power-down and warm wake
+grovedac startup: cold start and unary steps
 .include ../spice/grovedac.sp
 .include ../spice/grovedac_core.sp
 .include ../spice/bias.sp
@@ -14,13 +14,13 @@ grovedac startup: cold start, unary steps, power-down and warm wake
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 
-* 10 uA reference: on with EN, off through power-down
-ireference reference_supply iref pwl(0 0 51n 0 61n 10u 7.001u 10u 7.011u 0 7.301u 0 7.311u 10u)
+* 10 uA reference, on with EN
+ireference reference_supply iref pwl(0 0 51n 0 61n 10u)
 rreference reference_supply iref 20meg
 vreference_supply reference_supply 0 {vdd}
 creference iref 0 1p
 
-* 200 MHz sample clock, stopped by the system in power-down, and the 20 MHz controller clock
+* 200 MHz sample clock and the 20 MHz controller clock
 * A filesource sets no breakpoints, so a time step can straddle its edges, and a step across a
 * falling edge where the data changed let the latches take the new code half a period early. While
 * the data steps (6.70 to 6.95 us) the clock therefore comes from a pulse source in series with the
@@ -34,8 +34,8 @@ rclock clock_source clk 50
 vclock_cal clock_cal_source 0 pulse(0 {vddd} -0.05n 100p 100p 24.9n 50n)
 rclock_cal clock_cal_source clk_cal 50
 
-* EN rises 1 ns after a CLK_CAL edge, at cold start and at the warm wake
-venable enable_source 0 pwl(0 0 50.95n 0 51.05n {vddd} 7.00095u {vddd} 7.00105u 0 7.30095u 0 7.30105u {vddd})
+* EN rises 1 ns after a CLK_CAL edge
+venable enable_source 0 pwl(0 0 50.95n 0 51.05n {vddd})
 renable enable_source en 50
 vreset reset_source 0 pwl(0 0 20n 0 20.1n {vddd})
 rreset reset_source rst_n 50
@@ -66,7 +66,7 @@ xdut vdda 0 vddd 0 iref clk d7 d6 d5 d4 d3 d2 d1 d0 clk_cal rst_n en rdy outp ou
 
 .control
 save i(vloadp) v(rdy) v(vdda) v(clk_cal) v(xdut.xcore.cal) v(xdut.xcore.intn) v(xdut.strobe) v(xdut.cmp_b) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.trim6) v(xdut.trim7) v(xdut.trim8) v(xdut.trim9) v(xdut.trim10) v(xdut.trim11) v(xdut.trim12) v(xdut.trim13) v(xdut.trim14) v(xdut.trim15) v(xdut.trim16) v(xdut.trim17) v(xdut.trim18) v(xdut.trim19) v(xdut.trim20) v(xdut.trim21) v(xdut.trim22) v(xdut.trim23) v(xdut.trim24) v(xdut.trim25) v(xdut.trim26) v(xdut.trim27)
-tran 0.1n 7.801u 0 2n
+tran 0.1n 6.951u 0 2n
 meas tran trim0 find v(xdut.trim0) at=6.95u
 meas tran trim1 find v(xdut.trim1) at=6.95u
 meas tran trim2 find v(xdut.trim2) at=6.95u
@@ -105,7 +105,7 @@ echo $&trim0 $&trim1 $&trim2 $&trim3 $&trim4 $&trim5 $&trim6 $&trim7 $&trim8 $&t
 * select and trim levels change only at CLK_CAL edges, so a 10 ns grid is enough for them
 set run = $curplot
 setplot new
-compose time start=0 stop=7.8u step=10n
+compose time start=0 stop=6.95u step=10n
 setscale time
 foreach cell 0 1 2 3 4 5 6
 let sel$cell = interpolate({$run}.v(xdut.sel$cell))

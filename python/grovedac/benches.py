@@ -115,6 +115,27 @@ def model_tone_figures(folder):
             "sfdr_codes_dbc": sfdr(np.array(codes, dtype=float), stimulus.LONG_TONE_CYCLES)}
 
 
+def wake_times(wave, ends, mean, start, stop, full_scale, supply):
+    """Output settled within 1 LSB of full scale, and RDY risen, both from start and before stop.
+
+    ends and mean are the output averaged over one CLK period, so that clock feedthrough does not
+    count as error.
+    """
+    time = wave["time"]
+    span = (ends >= start - stimulus.PERIOD / 10) & (ends <= hold_end(stop))
+    if np.count_nonzero(span) < 2:
+        raise MeasurementError(f"no output between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+    settled = settle_time(ends[span], mean[span], start, full_scale, I_LSB)
+
+    window = (time >= start) & (time <= stop)
+    rises, _ = rising_edges(time[window], wave["v(rdy)"][window], supply / 2)
+    if wave["v(rdy)"][window][0] >= supply / 2:
+        raise MeasurementError(f"RDY is already high at {start * 1e6:.3f} us")
+    if len(rises) == 0:
+        raise MeasurementError(f"RDY never rose between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+    return settled, rises[0] - start
+
+
 def startup_figures(folder):
     wave = read_waveform(folder / "startup.dat", ["i(vloadp)", "v(rdy)", "v(vdda)"])
     time, current = wave["time"], wave["i(vloadp)"]
@@ -123,24 +144,8 @@ def startup_figures(folder):
     # settled full scale, taken just before the steps
     steps_at = stimulus.edge_time(stimulus.startup_steps_start())
     full_scale = held_average(time, current, steps_at, 20 * stimulus.PERIOD)
-
-    # output averaged over one CLK period, so that clock feedthrough does not count as error
     ends, mean = boxcar(time, current, stimulus.PERIOD, stimulus.PERIOD / 10)
-
-    def ready_time(after, before):
-        window = (time >= after) & (time <= before)
-        high = np.nonzero(wave["v(rdy)"][window] > supply / 2)[0]
-        if len(high) == 0:
-            raise MeasurementError(f"RDY never rose between {after * 1e6:.3f} and {before * 1e6:.3f} us")
-        return time[window][high[0]]
-
-    def enabled_times(start, stop):
-        """Output settled within 1 LSB of full scale, and RDY risen, both after start."""
-        span = (ends >= start - stimulus.PERIOD / 10) & (ends <= hold_end(stop))
-        return settle_time(ends[span], mean[span], start, full_scale, I_LSB), ready_time(start, stop) - start
-
-    cold_settled, cold_ready = enabled_times(stimulus.STARTUP_EN, steps_at)
-    warm_settled, warm_ready = enabled_times(stimulus.STARTUP_WAKE_AT, stimulus.STARTUP_END)
+    cold_settled, cold_ready = wake_times(wave, ends, mean, stimulus.STARTUP_EN, steps_at, full_scale, supply)
 
     # unary cells from the steps of 32 codes
     first = stimulus.startup_steps_start()
@@ -159,9 +164,6 @@ def startup_figures(folder):
         raise MeasurementError(f"trim codes: {error}") from None
     figures = {
         "t_cold_us": max(cold_settled, cold_ready) * 1e6,
-        "t_warm_ns": max(warm_settled, warm_ready) * 1e9,
-        "warm_settled_ns": warm_settled * 1e9,
-        "warm_rdy_margin_ns": (warm_ready - warm_settled) * 1e9,
         "cold_rdy_margin_ns": (cold_ready - cold_settled) * 1e9,
         "spread_lsb": max(cells) - min(cells),
         "inl_steps_lsb": abs(inl_worst),
@@ -173,6 +175,42 @@ def startup_figures(folder):
     decisions = decision_trace(folder)
     write_trace(folder / "decisions.txt", decisions)
     figures.update(trace_figures(decisions))
+    return figures
+
+
+def warm_figures(folder):
+    """Both warm wake-ups of the warm bench, each judged against the full scale held before the first power-down.
+
+    t_warm_ns and warm_rdy_margin_ns are the worse of the two wakes; the peak is the highest output
+    averaged over one CLK period through either wake.
+    """
+    wave = read_waveform(folder / "warm.dat", ["i(vloadp)", "v(rdy)", "v(vdda)"])
+    time, current = wave["time"], wave["i(vloadp)"]
+    supply = float(np.median(wave["v(vdda)"]))
+    full_scale = held_average(time, current, stimulus.WARM_HELD_UNTIL, stimulus.WARM_HELD)
+    if full_scale < 255 * I_LSB / 2:
+        raise MeasurementError(f"full scale before the power-down is {full_scale * 1e3:.4f} mA, not near 1.275 mA")
+    ends, mean = boxcar(time, current, stimulus.PERIOD, stimulus.PERIOD / 10)
+
+    figures = {}
+    totals, margins, peaks = [], [], []
+    for name, start, stop in stimulus.WARM_WAKES:
+        settled, ready = wake_times(wave, ends, mean, start, stop, full_scale, supply)
+        inside = (ends >= start) & (ends <= hold_end(stop))
+        peak = float(np.max(mean[inside]))
+        figures[f"t_warm_{name}_ns"] = max(settled, ready) * 1e9
+        figures[f"warm_settled_{name}_ns"] = settled * 1e9
+        figures[f"warm_rdy_{name}_ns"] = ready * 1e9
+        totals.append(max(settled, ready))
+        margins.append(ready - settled)
+        peaks.append(peak)
+    figures.update({
+        "t_warm_ns": max(totals) * 1e9,
+        "warm_rdy_margin_ns": min(margins) * 1e9,
+        "warm_peak_ma": max(peaks) * 1e3,
+        "warm_overshoot_pct": (max(peaks) / full_scale - 1) * 100,
+        "fs_ua": full_scale * 1e6,
+    })
     return figures
 
 
@@ -272,8 +310,8 @@ def write_trace(path, decisions):
                          f"{decision['difference'] * 1e3:+.2f} {int(decision['cmp'])}\n")
 
 
-BENCHES = {"codes": codes_figures, "carry": carry_figures, "startup": startup_figures, "tone": tone_figures,
-           "model_tone": model_tone_figures}
+BENCHES = {"codes": codes_figures, "carry": carry_figures, "startup": startup_figures, "warm": warm_figures,
+           "tone": tone_figures, "model_tone": model_tone_figures}
 
 
 def main(argv=None):

@@ -20,7 +20,7 @@ CHARACTERISTICS = [
     ("unary_inl", "Endpoint INL at codes 0, 32 ... 224, 255", "trims from the transistor search", "extracted array", "0.75 LSB"),
     ("unary_agree", "Spread of the seven unary cells", "after calibration", "extracted array", "0.5 LSB"),
     ("cold_start", "Cold start, EN to output within 1 LSB", "CLK_CAL 20 MHz", "extracted array", "10 us"),
-    ("warm_wake", "Warm wake-up, EN to output within 1 LSB", "EN 1 ns after a CLK_CAL edge", "extracted array", "500 ns"),
+    ("warm_wake", "Warm wake-up, EN to output within 1 LSB", "later of EN 1 ns after and 1 ns before a CLK_CAL edge", "extracted array", "500 ns"),
     ("cold_rdy_order", "RDY after the output is within 1 LSB, cold start", "", "extracted array", "at least 0 ns"),
     ("warm_rdy_order", "RDY after the output is within 1 LSB, warm wake-up", "", "extracted array", "at least 0 ns"),
     ("carry_settle", "Major-carry settling to 0.5 LSB", "codes 127 and 128, differential", "extracted array", "3 ns"),

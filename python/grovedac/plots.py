@@ -25,7 +25,7 @@ def startup_plot(folder, out):
     figure, axes = plt.subplots(2, 1, figsize=(7, 4), sharex=True, height_ratios=[3, 1])
     axes[0].plot(ends * 1e6, mean * 1e3, linewidth=0.8)
     axes[0].set_ylabel("OUTP current (mA)")
-    axes[0].set_title("Cold start, unary steps, power-down and warm wake (tt, mismatch sample 1)")
+    axes[0].set_title("Cold start and unary steps (tt, mismatch sample 1)")
     axes[1].plot(wave["time"] * 1e6, wave["v(rdy)"], linewidth=0.8, color="tab:orange")
     axes[1].set_ylabel("RDY (V)")
     axes[1].set_xlabel("time (us)")

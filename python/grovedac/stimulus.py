@@ -28,11 +28,14 @@ STARTUP_STEPS = [0, 32, 64, 96, 128, 160, 192, 224, 255]
 STARTUP_STEP_HOLD = 4
 STARTUP_EN = 51e-9
 STARTUP_STEPS_AT = 6.75e-6
-STARTUP_SLEEP_AT = 7.001e-6
 STARTUP_CLOCK_PULSED = (6.70e-6, 6.95e-6)
-STARTUP_CLOCK_STOP = (7.05e-6, 7.25e-6)
-STARTUP_WAKE_AT = 7.301e-6
-STARTUP_END = 7.801e-6
+STARTUP_END = 6.951e-6
+
+# warm bench: full scale held before the first power-down, then each wake from EN rising until EN
+# falls again or the run ends, EN 1 ns after and 1 ns before a CLK_CAL edge
+WARM_HELD_UNTIL = 60e-9
+WARM_HELD = 20e-9
+WARM_WAKES = (("after", 261e-9, 711e-9), ("before", 909e-9, 1.359e-6))
 
 
 def edge_time(sample):
@@ -153,7 +156,7 @@ def main(argv=None):
     args.out.mkdir(parents=True, exist_ok=True)
     for name, sequence in SEQUENCES.items():
         write_table(args.out / f"{name}.txt", sequence())
-    write_rows(args.out / "startup_clock.txt", clock_table(STARTUP_END, (STARTUP_CLOCK_PULSED, STARTUP_CLOCK_STOP)))
+    write_rows(args.out / "startup_clock.txt", clock_table(STARTUP_END, (STARTUP_CLOCK_PULSED,)))
     return 0
 
 
