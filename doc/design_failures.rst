@@ -199,3 +199,22 @@ a VBN diode of two-high stacks drifted -1.4 percent at ss and +1.1 percent at ff
 units of the array. The copy is cascoded from IREF and the VBN diode is single units, like the array.
 A plain pfet in the VBC feed went into triode under VBC (full scale +7 percent, VBN overshoot 45
 percent), so the feed stays lvt.
+
+Gated clock of the standard-cell controller without a buffer
+------------------------------------------------------------
+
+In the first warm bench with mismatch, RDY never rose at tt sample 1, came a cycle late or early in
+other samples, and at ss the trims were disturbed. The gate-level netlist drove the gated clock of
+about fifty flops from one and2_0, whose edge took about 2.5 ns, so with mismatch some flops switched
+before others saw their clock, and the later ones took the next state (at tt sample 1 the WAIT to
+READY edge moved the count and one state bit but not the others). ``make cells`` now puts a
+clkbuf_8 on the gated clock and a clkbuf_1 on the free clock, as the flow's clock tree places
+buffers, and every warm run passes.
+
+Warm bench drivers left to the operating point
+----------------------------------------------
+
+The first cut of the warm bench left the drivers' output latches to the operating point, and four
+binary latches came up the wrong way (1.159 instead of 1.275 mA). The first CLK edge then moved VBC
+by 55 mV, which was still settling 60 ns later, so the settled reference read 0.7 LSB low and the
+settling read 13 ns late. The bench sets the twelve latches to code 255 with ``.ic``.

@@ -22,20 +22,69 @@ The trim of each cell takes two units (20 uA) and splits them with 30 equal casc
 sources would have needed long narrow devices on VBN. The steering switches run near 2.7 uA per um,
 so that the bits see nearly equal drain voltages.
 
-The switches are nfet_01v8_lvt of L = 0.15 um, which holds the tail near 0.84 V at ss, 1.71 V. With
-OUTP at 1.35 V the units, cascode and switch then keep 0.15, 0.16 and 0.40 V above their saturation
-voltage. The CAL and REF switches copy the output switches, so that a cell sinks the same current into
-its calibration bus as into OUTP.
+The switches are nfet_01v8_lvt of L = 0.15 um, which holds the tail near 0.83 V at ss, -40 C, 1.71 V
+with OUTP at 1.39 V, the whole full scale through 250 ohm at the low supply. The CAL and REF switches
+copy the output switches, so that a cell sinks the same current into its calibration bus as into
+OUTP.
 
-The bias copies the 10 uA reference fourfold into a diode of four units, through an lvt PMOS mirror at
-L = 4 um, because 10 uA alone would charge the pin and the array's gates too slowly. The mirror's
-outputs are 0.8 percent wider than its input, which centres full scale near 1.28 mA at tt (1.275 mA
-in the codes bench of the CI run, against 1.269 mA before the change in a run of that bench alone). VBC comes from a two-high stack
-fed by an uncascoded copy of IREF, so the bias cannot rest at zero current. The lower device of that
-stack is five units wide, which leaves the binary cascodes 0.23 V during calibration at ss, 85 C,
-1.71 V, where the REF switch lowers each binary tail by about 45 mV. With a one-unit stack they kept
-0.14 V, and a binary cell's current into REF moved 0.19 percent from its current into OUTP. At ss,
--40 C the units' drains then sit at their saturation voltage (0.44 V) and the cascodes keep 0.41 V.
+The headroom bench prints the least VDS - VDSAT over every unit, cascode and output switch of the
+array and over the bias devices, at code 255 with OUTP at its lowest. The devices of the extracted
+array are renumbered, so each is copied by a replica of the same size whose terminals follow the
+array's nets, and the replica's own operating point gives the figure. The cascodes and switches keep
+0.23 to 0.47 V. The units do not reach saturation (HEADROOM_UNITS), and the upper unit of a two-high
+stack is the least, because a stack is one channel twice as long and pinches off at the drain of
+its upper unit (HEADROOM_ROW). VBC cannot rise to give the units 50 mV: during calibration each binary
+cell sinks into REF, about 1.0 V at ss, 85 C, 1.71 V, so its tail sits near REF less the switch's
+drop, and a VBC higher by 0.01 V already lifts ``ref_match_hot`` over 0.1 percent, while 50 mV for
+the units needs 0.155 to 0.18 V more. The units' saturation voltage rises by 0.18 V from ss, -40 C
+to ss, 85 C, while the room under REF hardly moves, so a VBC that tracks it cannot serve both
+rows. The row stays on the pending list with the attempts below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt on headroom
+     - Result
+   * - a fixed offset on VBC, swept from -0.10 to +0.20 V on the schematic
+     - 50 mV needs +0.18 V at tt and ff and +0.155 V at ss, and ``ref_match_hot`` crosses 0.1 percent
+       at +0.01 V
+   * - about 50 feed and stack ratios of the VBC branch
+     - the stack alone moves every corner alike, and a weakly limiting PMOS feed left the feed out of
+       saturation (row -124 mV at tt)
+   * - a VBC feed of long lvt PMOS that follows VDDA
+     - -6, 3 and -20 mV at tt, ss and ff with ``ref_match_hot`` at 0.087 percent, but the feed is out of
+       saturation at every corner and VBN overshot by 1.1 percent at ss, so it was dropped
+
+The bias copies the 10 uA reference eightfold into a diode of eight units, because 10 uA alone would
+charge the pin and the array's gates too slowly. The input is eight two-high stacks of units at
+1.25 uA and the copy sixteen (20 uA), and both have lvt cascodes whose gates sit on IREF, so that the
+pin has its path as soon as it rises. An lvt PMOS mirror of L = 4 um multiplies the copy by four into
+the VBN diode, whose outputs are 1.2 percent wider than the input to centre full scale near 1.276 mA at
+tt. VBC is a stack of six units over thirty, fed with 80 uA so that it rises with VBN after
+power-down, and the VBN diode's cascode takes a local copy of VBC (three units over fifteen at
+40 uA), because the array's gates hold VBC back.
+
+The gain of the bias chain sets full scale for every cell alike, and calibration cannot reach it.
+The ``full_scale`` bench (bias and extracted array, codes 255 and 0) gives a sigma of FULL_SCALE_SIGMA
+over ten samples a corner, against the 0.5 percent aimed at, and the row ``full_scale_mismatch`` stays
+on the pending list. The copy of the pin sets most of it (0.92 percent at tt, against 0.71 percent for
+the PMOS mirror and 0.62 percent for the diode and the array in a 10-sample split on the schematic
+bias). Every gate of the input and the copy sits on the pin, which 10 uA charges, so more area there
+slows VBN past its 300 ns. A lower gain error needs the matched gates isolated from the pin, for
+example by a pin-side stage in a loop, which adds a feedback amplifier with its own stability row and
+changes the architecture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt on the gain sigma
+     - Result
+   * - two-high stacks at 2.5 uA in the input and the copy
+     - 0.68 percent for the copy, but VBN settled in 309, 286 and 322 ns at tt, ss and ff, over 300 ns
+   * - a VBN diode of two-high stacks
+     - full scale drifted -1.4 percent at ss and +1.1 percent at ff against tt
+   * - stacks at 1.25 uA, an eight-unit diode and a 1:4 mirror (kept)
+     - FULL_SCALE_KEPT
 
 Trim step and reach
 -------------------
@@ -157,8 +206,11 @@ minimum metal 2. With that load the clock-to-crossing delay is about 0.40 ns at 
 where the plan allowed 0.2 ns for the switch, and carry settling stays near 0.7 ns.
 
 The thermometer decoder decodes D[7:5] with one gate a level, and the five binary bits pass through the
-same number of stages. The clock buffer is a NOR and a trunk driver. HOLD (REF_EN) parks CK high
-during calibration, so the latches sit still while the front end integrates.
+same number of stages. The clock buffer is a three-input NOR and a trunk driver. HOLD (REF_EN) parks
+CK high during calibration, so the latches sit still while the front end integrates, and PD parks it
+in power-down, so a sample clock that keeps running there toggles only the pin stage's gates. The
+NOR's PMOS stack is PD, HOLD and CLK from VDDA down, with PD and HOLD twice as wide as CLK, so the
+pull-up is as strong as the former two-input NOR's and the pin still carries about 25 fF.
 
 .. list-table::
    :header-rows: 1
@@ -197,8 +249,10 @@ transmission gates, with charge-injection dummies on REF, CAL and INTN. A differ
 integrates to about 23 mV in the 100 ns window.
 
 The StrongARM has an nfet 8 by 1 um input pair and an lvt PMOS latch, followed by buffers and a NOR SR
-latch. Its offset sigma is 2.8 mV at tt and 4.2 mV at ff, which refers to 0.02 to 0.03 LSB at 3 sigma
-against 0.05 LSB.
+latch. The ``latch_offset`` bench finds its input offset by bisection of a DC difference between two
+inputs on 0.98 pF MIM capacitors, twelve decisions from +-20 mV, over ten samples a corner. The
+offset is LATCH_OFFSET at 3 sigma, which through the integrator and the 100 ns window refers to
+LATCH_LSB, against the 25 mV (0.05 LSB) of the ``latch_offset`` row.
 
 .. list-table::
    :header-rows: 1
@@ -234,11 +288,15 @@ EN, depending on the phase of EN, once VBN has settled (``warm_rdy_order`` holds
 toggle. Every output but PD and RDY comes straight from a flip-flop. PD is EN inverted, and RDY is the
 registered RDY gated by EN and by the sticky flag, so neither waits for a clock.
 
-The output is not valid before RDY. In the startup bench at tt without mismatch (``signoff sim`` on commit
-4a63162, extracted array) the output current of a warm wake-up starts to rise 150 ns after EN, overshoots to
-1.493 mA at 189 ns, is within 1 LSB of its final 1.2706 mA from about 270 ns and RDY rises at 350 ns.
-The overshoot comes with the restart of the bias and was not traced further. A system that must not
-transmit it keeps its filter or power amplifier off until RDY.
+The warm wake-up has a bench of its own, ``warm``. It starts from the state after a cold start: every
+flop of the controller on the kit's cells from ``.ic`` in its state after RDY, the drivers' latches at
+code 255, and the operating point of the analog with EN high. EN then falls with the reference, rises
+1 ns after a CLK_CAL edge, falls again and rises 1 ns before an edge, which gives the latest and the
+earliest RDY. CLK is held low, as the system stops it in power-down; with CLK running the run took
+8.4 times the time points and gave the same times within 0.1 ns. The bench prints the later wake-up
+and the smaller RDY margin of the two, and the output's peak against its settled full scale. WARM_FIGURES
+Before the bias was rebuilt, the output overshot to 1.47 mA at tt (15 percent) about 190 ns into the
+wake, because IREF had no path until VBC rose (see the design failures).
 
 .. list-table::
    :header-rows: 1
@@ -307,22 +365,28 @@ The controller on standard cells
 
 ``make cells`` synthesises the RTL in yosys onto sky130_fd_sc_hd at tt (``rtl/grovedac_ctrl_cells.tcl``)
 and ``python/grovedac/gates.py`` writes the gate-level netlist as a SPICE subcircuit that calls the
-kit's own cell subcircuits. Synthesis gives 283 cells, 56 dfrtp_1 and 4 dfstp_1 among them. The clock
-gate's latch maps to dlxtn_1 and its AND to and2_0. ``spice/grovedac_cells.sp`` is the macro with this
+kit's own cell subcircuits. Synthesis gives 285 cells, 56 dfrtp_1 and 4 dfstp_1 among them. The clock
+gate's latch maps to dlxtn_1 and its AND to and2_0. One clkbuf_8 drives the gated clock and one
+clkbuf_1 the free one, as a clock tree would. Without the buffer the and2_0 took 2.5 ns to reach the
+fifty flops behind the gate, and in the warm bench with mismatch some of them took the next state on
+the same edge (see the design failures). ``spice/grovedac_cells.sp`` is the macro with this
 controller in place of d_cosim, with the same interface inverters, and each bridge replaced by one
 inv_1.
 
-``pdown`` simulates that macro at ff, 85 C with CLK_CAL running and RST_N held low at the start, so
-every flop is defined. In ``signoff sim`` on commit f31623f it read 1.710 uA, 0.197 uA from VDDA and
-1.513 uA from VDDD, with the gated clock below 0.2 mV, so only the synchronisers toggle. The kit's
-cell netlists carry no junction areas, so the controller's junction leakage is not in the VDDD part.
+``pdown`` simulates that macro at ff, 85 C with CLK at 200 MHz, CLK_CAL running and the reference
+off. Every flop starts from ``.ic`` in its power-down state after a cold start (state OFF, codes
+valid, every trim at 1111, the leakiest, the EN synchronisers low, the EN-low flag high and the
+clock gated), from ``build/ctrl/grovedac_ctrl_power_down.ic``. The deck prints the current only if
+the gated clock stays low and the codes-valid flop and the first and last trim outputs stay high
+through the run. PDOWN_FIGURES The kit's cell netlists carry no junction areas, so the controller's
+junction leakage is not in the VDDD part.
 
 ``power`` plays the tone on the same macro. A cold start would add 6.6 us of simulation, so the
 operating point starts every flop in its state after RDY, trims at mid code, through ``.ic`` on the
 slave latch of each flop (``build/ctrl/grovedac_ctrl_ready.ic``, written with the netlist). The deck
-prints ``power_mw`` only if RDY stays high and the gated clock low through the run. On commit f31623f
-it read 3.087 mW, of which 2.4 uW from VDDD. The controller adds about 3,000 transistors, which makes
-the run about four times as long as the core alone (13 to 17 CPU minutes).
+prints ``power_mw`` only if RDY stays high and the gated clock low through the run. POWER_FIGURES The
+controller adds about 3,000 transistors, which makes the run about four times as long as the core
+alone.
 
 The gate-level netlist was also run once in Verilator under ``tb/ctrl_bench.sv`` with the kit's
 functional cell models. It passed every check, but the cold start read 6,550 ns and the warm wake-up
