@@ -208,8 +208,9 @@ other samples, and at ss the trims were disturbed. The gate-level netlist drove 
 about fifty flops from one and2_0, whose edge took about 2.5 ns, so with mismatch some flops switched
 before others saw their clock, and the later ones took the next state (at tt sample 1 the WAIT to
 READY edge moved the count and one state bit but not the others). ``make cells`` now puts a
-clkbuf_8 on the gated clock and a clkbuf_1 on the free clock, as the flow's clock tree places
-buffers, and every warm run passes.
+clkbuf_8 on each clock net, as the flow's clock tree places buffers, and every warm run passes. A
+clkbuf_1 on the free clock, tried to save power-down current, brought the failure back in three of
+four warm runs at tt.
 
 Warm bench drivers left to the operating point
 ----------------------------------------------

@@ -366,10 +366,13 @@ The controller on standard cells
 ``make cells`` synthesises the RTL in yosys onto sky130_fd_sc_hd at tt (``rtl/grovedac_ctrl_cells.tcl``)
 and ``python/grovedac/gates.py`` writes the gate-level netlist as a SPICE subcircuit that calls the
 kit's own cell subcircuits. Synthesis gives 285 cells, 56 dfrtp_1 and 4 dfstp_1 among them. The clock
-gate's latch maps to dlxtn_1 and its AND to and2_0. One clkbuf_8 drives the gated clock and one
-clkbuf_1 the free one, as a clock tree would. Without the buffer the and2_0 took 2.5 ns to reach the
-fifty flops behind the gate, and in the warm bench with mismatch some of them took the next state on
-the same edge (see the design failures). ``spice/grovedac_cells.sp`` is the macro with this
+gate's latch maps to dlxtn_1 and its AND to and2_0. A clkbuf_8 drives each clock net, the gated and
+the free one, as a clock tree would. Without the buffer the and2_0 took 2.5 ns to reach the fifty
+flops behind the gate, and in the warm bench with mismatch some of them took the next state on the
+same edge (see the design failures). A clkbuf_1 on the free clock, which keeps toggling in
+power-down, read 1.84 uA in pdown at ff against 2.65 uA with the clkbuf_8 (``signoff sim`` on the tree
+of commit 7c59c05), but RDY then never rose in three of four warm runs at tt, so both nets keep the
+clkbuf_8. ``spice/grovedac_cells.sp`` is the macro with this
 controller in place of d_cosim, with the same interface inverters, and each bridge replaced by one
 inv_1.
 

@@ -14,13 +14,13 @@ opt_clean -purge
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 insbuf -buf sky130_fd_sc_hd__buf_1 A X
 
-# a clock buffer on each clock net, as the flow's clock tree places them: the gated clock's and2_0
+# one clock buffer on each clock net, as the flow's clock tree places them: the gated clock's and2_0
 # alone took 2.5 ns to reach fifty flops, and with mismatch some of them took the next state
-# The free clock keeps toggling in power-down, so its buffer is the smallest.
+# A clkbuf_1 on the free clock, which toggles in power-down, saved 0.8 uA there, but RDY then
+# never rose in three of four warm runs, so both clocks take the same buffer.
 read_liberty -lib $liberty
 setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK
-clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A w:clk_gated
-clkbufmap -buf sky130_fd_sc_hd__clkbuf_1 X:A w:clk_cal
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A
 check -assert
 
 tee -o build/ctrl/cells.stat stat -liberty $liberty
