@@ -12,6 +12,7 @@ from pathlib import Path
 # row of the specification or the project, parameter, conditions, source of the figure, limit
 CHARACTERISTICS = [
     ("full_scale", "Full-scale current, code 255 less code 0", "trims at mid code", "extracted array", "1.2544 to 1.3056 mA at tt"),
+    ("full_scale_mismatch", "Full-scale current over mismatch", "bias and array, trims at mid code", "extracted array", "1.2544 to 1.3056 mA (pending)"),
     ("static_error", "Settled error against the endpoint line", "32 codes, trims at mid code", "extracted array", "0.5 LSB"),
     ("inl_cal", "INL after calibration, endpoint fit", "256 codes", "model", "0.75 LSB"),
     ("inl_raw", "INL before calibration, endpoint fit", "256 codes, every trim at code 8", "model", "printed"),
@@ -25,10 +26,13 @@ CHARACTERISTICS = [
     ("warm_rdy_order", "RDY after the output is within 1 LSB, warm wake-up", "", "extracted array", "at least 0 ns"),
     ("carry_settle", "Major-carry settling to 0.5 LSB", "codes 127 and 128, differential", "extracted array", "3 ns"),
     ("power", "Power", "200 MS/s, full-scale tone near 19 MHz", "extracted array", "7.5 mW at tt"),
-    ("pd_current", "Power-down current, VDDA and VDDD", "EN low, CLK stopped, CLK_CAL running, IREF off", "extracted array", "5 uA at ff, 85 C"),
+    ("pd_current", "Power-down current, VDDA and VDDD", "EN low, CLK 200 MHz, CLK_CAL running, IREF off, every trim 1111", "extracted array", "5 uA at ff, 85 C"),
+    ("warm_wake_hot", "Warm wake-up at ss, 85 C, 1.71 V", "as warm wake-up", "extracted array", "500 ns"),
+    ("headroom", "Least VDS - VDSAT of the array and bias", "code 255, OUTP through 250 ohm", "extracted array", "at least 50 mV (pending)"),
     ("vbn_settle", "VBN within 0.1 percent after EN", "", "extracted array", "300 ns"),
     ("decoder_delay", "Data pin to decoder output", "", "schematic", "1.5 ns"),
     ("latch_skew", "Spread of the twelve driver crossings", "", "schematic", "20 ps"),
+    ("latch_offset", "StrongARM input offset", "10 samples a corner", "schematic", "25 mV at 3 sigma"),
 ]
 
 

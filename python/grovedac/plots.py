@@ -36,6 +36,28 @@ def startup_plot(folder, out):
     plt.close(figure)
 
 
+def warm_plot(folder, out):
+    wave = read_waveform(folder / "warm.dat", ["i(vloadp)", "v(rdy)"])
+    ends, mean = boxcar(wave["time"], wave["i(vloadp)"], stimulus.PERIOD, stimulus.PERIOD / 10)
+    figure, axes = plt.subplots(2, 1, figsize=(7, 4), sharex=True, height_ratios=[3, 1])
+    for (name, start, stop), colour in zip(stimulus.WARM_WAKES, ("tab:blue", "tab:green")):
+        label = f"EN 1 ns {name} a CLK_CAL edge"
+        span = (ends >= start) & (ends <= stop)
+        axes[0].plot((ends[span] - start) * 1e9, mean[span] * 1e3, linewidth=0.8, color=colour, label=label)
+        span = (wave["time"] >= start) & (wave["time"] <= stop)
+        axes[1].plot((wave["time"][span] - start) * 1e9, wave["v(rdy)"][span], linewidth=0.8, color=colour)
+    axes[0].set_ylabel("OUTP current (mA)")
+    axes[0].set_title("Warm wake-up at code 255 (tt, mismatch sample 1)")
+    axes[0].legend(fontsize=8)
+    axes[1].set_ylabel("RDY (V)")
+    axes[1].set_xlabel("time after EN rises (ns)")
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
 def static_error_plot(folder, out):
     wave = read_waveform(folder / "codes.dat", ["i(vloadp)"])
     levels = benches.held_levels(wave, "i(vloadp)", stimulus.codes_sequence(), stimulus.CODES_HOLD)
@@ -109,6 +131,7 @@ def main(argv=None):
     args.out.mkdir(parents=True, exist_ok=True)
     try:
         startup_plot(args.run / "startup" / "tt_sample_1", args.out / "startup_tt.png")
+        warm_plot(args.run / "warm" / "tt_sample_1", args.out / "warm_tt.png")
         static_error_plot(args.run / "codes" / "tt", args.out / "static_error_tt.png")
         inl_plot(args.run / "model" / "tt_sample_1", args.out / "inl_model_tt.png")
         spectrum_plot(args.run / "model" / "tt_sample_1", args.tone / "tone" / "tt", args.out / "spectrum_tt.png")
