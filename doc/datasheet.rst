@@ -35,7 +35,7 @@ Pins
      - 10 uA sunk into the bias from an external reference. It may be off in power-down.
    * - CLK
      - input
-     - 200 MHz sample clock, rising edge samples. It may stop in power-down.
+     - 200 MHz sample clock, rising edge samples. It may keep running or stop in power-down.
    * - D[7:0]
      - input
      - Offset-binary data.
@@ -102,9 +102,11 @@ Electrical characteristics
 
 The table gives the minimum, typical and maximum over the corners and mismatch samples of one run
 of ``.ci/run``, named in its first line. The corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C) and ff
-(1.89 V, 85 C). Typical is the tt figure, or the median of the tt samples. Rows from the model run at
-each corner with ten fixed-seed mismatch samples, rows of the startup bench with two, and the other
-transistor rows without mismatch. Full scale, power, power-down current and the model agreement are
+(1.89 V, 85 C). Typical is the tt figure, or the median of the tt samples. Rows from the model and
+the full-scale and latch-offset rows run at each corner with ten fixed-seed mismatch samples, rows of
+the startup and warm benches with two, and the other transistor rows without mismatch. The full
+scale over mismatch and the headroom of the current sources miss their project limits and stand on
+the pending list. Full scale, power, power-down current and the model agreement are
 specified at one corner only.
 
 .. include:: characteristics.rst
@@ -158,9 +160,10 @@ Timing
 
 At a cold start the output follows D from the first CLK edge after RDY. While the front end is on,
 the sample clock is parked inside the macro, so the data path is idle during calibration. RDY falls
-with EN without waiting for CLK_CAL. At a warm wake-up the output current overshoots while the bias
-restarts and is within 1 LSB before RDY, so a system that must not transmit the overshoot keeps its
-filter or power amplifier off until RDY.
+with EN without waiting for CLK_CAL. At a warm wake-up the output current rises without overshoot and
+is within 1 LSB of full scale 250 to 285 ns after EN, before RDY, which rises 300 or 350 ns after EN
+by the phase of EN against CLK_CAL. In power-down the sample clock is parked inside the macro, so
+CLK may keep running there.
 
 Calibration
 -----------
@@ -183,7 +186,8 @@ Curves
 ------
 
 The plots are made by ``make plots`` from the waveforms of the CI run named in the characteristics
-table and from ``make tone``.
+table and from ``make tone``, except the spectrum, which is from the CI run of commit 3c6e3a5 and
+``make tone`` on commit 5d53705, before the bias was rebuilt.
 
 INL before and after calibration, from the model at tt (mismatch sample 1):
 
@@ -193,10 +197,13 @@ Spectrum of the full-scale tone, from the model at tt (mismatch sample 1) and fr
 
 .. image:: spectrum_tt.png
 
-Cold start, unary steps, power-down and warm wake-up, from the startup bench at tt (mismatch sample
-1):
+Cold start and unary steps, from the startup bench at tt (mismatch sample 1):
 
 .. image:: startup_tt.png
+
+Warm wake-up at both phases of EN against CLK_CAL, from the warm bench at tt (mismatch sample 1):
+
+.. image:: warm_tt.png
 
 Settled output against the endpoint line at 32 codes, trims at mid code, transistors at tt:
 

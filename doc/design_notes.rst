@@ -31,9 +31,12 @@ The headroom bench prints the least VDS - VDSAT over every unit, cascode and out
 array and over the bias devices, at code 255 with OUTP at its lowest. The devices of the extracted
 array are renumbered, so each is copied by a replica of the same size whose terminals follow the
 array's nets, and the replica's own operating point gives the figure. The cascodes and switches keep
-0.23 to 0.47 V. The units do not reach saturation (HEADROOM_UNITS), and the upper unit of a two-high
+0.23 to 0.47 V. The units do not reach saturation (49, 30 and 42 mV below their vdsat at tt, ss and ff in
+``signoff sim`` on commit d9dd526, with the bias of the CI run), and the upper unit of a two-high
 stack is the least, because a stack is one channel twice as long and pinches off at the drain of
-its upper unit (HEADROOM_ROW). VBC cannot rise to give the units 50 mV: during calibration each binary
+its upper unit (88, 71 and 88 mV below for the binary bit-0 stack in the CI run named in the
+README). The signed-off bias read -59.5, -54.0 and -51.6 mV on the same bench, and its rebuild
+for the overshoot and the gain error put the drains 15 to 31 mV lower. VBC cannot rise to give the units 50 mV: during calibration each binary
 cell sinks into REF, about 1.0 V at ss, 85 C, 1.71 V, so its tail sits near REF less the switch's
 drop, and a VBC higher by 0.01 V already lifts ``ref_match_hot`` over 0.1 percent, while 50 mV for
 the units needs 0.155 to 0.18 V more. The units' saturation voltage rises by 0.18 V from ss, -40 C
@@ -65,8 +68,9 @@ power-down, and the VBN diode's cascode takes a local copy of VBC (three units o
 40 uA), because the array's gates hold VBC back.
 
 The gain of the bias chain sets full scale for every cell alike, and calibration cannot reach it.
-The ``full_scale`` bench (bias and extracted array, codes 255 and 0) gives a sigma of FULL_SCALE_SIGMA
-over ten samples a corner, against the 0.5 percent aimed at, and the row ``full_scale_mismatch`` stays
+The ``full_scale`` bench (bias and extracted array, codes 255 and 0) gives a sigma of 1.23, 1.48 and
+1.11 percent at tt, ss and ff over ten samples a corner in the CI run named in the README, with 8 of
+60 readings outside 1.2544 to 1.3056 mA (1.8 to 2.1 percent before the rebuild), against the 0.5 percent aimed at, and the row ``full_scale_mismatch`` stays
 on the pending list. The copy of the pin sets most of it (0.92 percent at tt, against 0.71 percent for
 the PMOS mirror and 0.62 percent for the diode and the array in a 10-sample split on the schematic
 bias). Every gate of the input and the copy sits on the pin, which 10 uA charges, so more area there
@@ -84,7 +88,7 @@ changes the architecture.
    * - a VBN diode of two-high stacks
      - full scale drifted -1.4 percent at ss and +1.1 percent at ff against tt
    * - stacks at 1.25 uA, an eight-unit diode and a 1:4 mirror (kept)
-     - FULL_SCALE_KEPT
+     - 1.23, 1.48 and 1.11 percent at tt, ss and ff, and VBN settled in 269, 252 and 280 ns (CI run)
 
 Trim step and reach
 -------------------
@@ -146,7 +150,7 @@ tracks in each channel join the devices. Ports are labelled on metal in the top 
 
 The extracted wiring of the array, from the netlist that ``signoff extract`` writes, is given below,
 each total including the coupling to other nets. VBN as a whole carries the gates of 152 units, the
-bias diode and the front end's unit, and ``vbn_settle`` holds it within 300 ns at every corner on the
+eight units of the bias diode and the front end's unit, and ``vbn_settle`` holds it within 300 ns at every corner on the
 extracted array. OUTP and OUTN couple by 6.7 fF.
 
 .. list-table::
@@ -184,9 +188,10 @@ extracted array. OUTP and OUTN couple by 6.7 fF.
 The wiring is only part of each node's load. ``array_dc`` prints the whole small-signal
 capacitance of VBN and OUTP at 10 MHz, from the imaginary part of the node's admittance, with the
 array extracted, the bias and front end as schematics, and the array at its calibration levels.
-VBN reads 1.343 pF at tt, 1.378 pF at ss and 1.317 pF at ff, against the budget of 1.5 pF that the
-bias recharges from 10 uA at the warm wake-up, and the project row ``vbn_capacitance`` holds it
-there. OUTP reads 0.178 pF at tt, 0.167 pF at ss and 0.195 pF at ff, inside the 0.2 pF of the
+VBN reads 1.411 pF at tt, 1.437 pF at ss and 1.387 pF at ff in the CI run named in the README, with
+the eight-unit VBN diode of the rebuilt bias (1.343, 1.378 and 1.317 pF with the four-unit diode),
+against the budget of 1.5 pF that the bias recharges at the warm wake-up, and the project row
+``vbn_capacitance`` holds it there. OUTP reads 0.178 pF at tt, 0.167 pF at ss and 0.195 pF at ff, inside the 0.2 pF of the
 output pole's budget (250 ohm with 0.5 pF outside and 0.2 pF of array). These figures are from
 ``signoff sim signoff/grovedac.toml array_dc`` at each corner without mismatch.
 
@@ -250,9 +255,10 @@ integrates to about 23 mV in the 100 ns window.
 
 The StrongARM has an nfet 8 by 1 um input pair and an lvt PMOS latch, followed by buffers and a NOR SR
 latch. The ``latch_offset`` bench finds its input offset by bisection of a DC difference between two
-inputs on 0.98 pF MIM capacitors, twelve decisions from +-20 mV, over ten samples a corner. The
-offset is LATCH_OFFSET at 3 sigma, which through the integrator and the 100 ns window refers to
-LATCH_LSB, against the 25 mV (0.05 LSB) of the ``latch_offset`` row.
+inputs on 0.98 pF MIM capacitors, twelve decisions from +-20 mV, over ten samples a corner. In the
+CI run named in the README the offset at 3 sigma about the mean reached 6.8, 6.6 and 7.1 mV at tt,
+ss and ff (a sigma near 2.3 mV), which through the integrator and the 100 ns window is at most
+69 nA, 0.014 LSB, against the 25 mV (0.05 LSB) of the ``latch_offset`` row.
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +300,11 @@ code 255, and the operating point of the analog with EN high. EN then falls with
 1 ns after a CLK_CAL edge, falls again and rises 1 ns before an edge, which gives the latest and the
 earliest RDY. CLK is held low, as the system stops it in power-down; with CLK running the run took
 8.4 times the time points and gave the same times within 0.1 ns. The bench prints the later wake-up
-and the smaller RDY margin of the two, and the output's peak against its settled full scale. WARM_FIGURES
+and the smaller RDY margin of the two, and the output's peak against its settled full scale. In the CI run named in the README the output
+was within 1 LSB of full scale 251 to 276 ns after EN at the three corners and 283 ns at ss, 85 C,
+1.71 V, in both samples and at both phases. RDY rose at 350 ns with EN after an edge and 302 ns
+with EN before one, so RDY sets the wake-up time, and the least RDY margin was 19.1 ns, at ss, 85 C,
+1.71 V. The output rose without overshoot.
 Before the bias was rebuilt, the output overshot to 1.47 mA at tt (15 percent) about 190 ns into the
 wake, because IREF had no path until VBC rose (see the design failures).
 
@@ -381,13 +391,16 @@ off. Every flop starts from ``.ic`` in its power-down state after a cold start (
 valid, every trim at 1111, the leakiest, the EN synchronisers low, the EN-low flag high and the
 clock gated), from ``build/ctrl/grovedac_ctrl_power_down.ic``. The deck prints the current only if
 the gated clock stays low and the codes-valid flop and the first and last trim outputs stay high
-through the run. PDOWN_FIGURES The kit's cell netlists carry no junction areas, so the controller's
+through the run. In the CI run named in the README it read 2.654 uA, 0.101 uA from VDDA and
+2.553 uA from VDDD, where the free clock's buffer and the EN synchronisers toggle at 20 MHz. The kit's cell netlists carry no junction areas, so the controller's
 junction leakage is not in the VDDD part.
 
 ``power`` plays the tone on the same macro. A cold start would add 6.6 us of simulation, so the
 operating point starts every flop in its state after RDY, trims at mid code, through ``.ic`` on the
 slave latch of each flop (``build/ctrl/grovedac_ctrl_ready.ic``, written with the netlist). The deck
-prints ``power_mw`` only if RDY stays high and the gated clock low through the run. POWER_FIGURES The
+prints ``power_mw`` only if RDY stays high and the gated clock low through the run. In the CI run
+named in the README it read 3.330 mW, 4 uW of it from VDDD; the rebuilt bias draws about 0.24 mW
+more than the signed-off one (3.087 mW). The
 controller adds about 3,000 transistors, which makes the run about four times as long as the core
 alone.
 

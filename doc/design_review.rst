@@ -4,7 +4,9 @@ Design review
 The architecture was reviewed before any design work, by reading it against the specification and working
 concrete cases through it. A second reading added cases S1 to S3. After the first cut landed, its netlists and waveforms were
 read and the changed plan reviewed again, which added R11 to R16. D1 was found later in the runs of the
-drawn array, and D2 and D3 while the model and the synthesised controller were built. Each finding below gives the
+drawn array, and D2 and D3 while the model and the synthesised controller were built. The signed-off
+macro was reviewed against what a user meets beyond the sign-off, which added R17 to R30. R17 to R22
+are closed or recorded below, and D4 was found on the way. R23 to R30 are open. Each finding below gives the
 failing case, its severity, the fix, the test or run that covers it and its status in the run named
 in the README's table of results.
 
@@ -40,7 +42,8 @@ in the README's table of results.
      - high
      - EN drives PD directly on both edges, VBN carries at most 1.5 pF, and the startup bench raises
        EN 1 ns after a CLK_CAL edge.
-     - ``warm_wake`` on the startup bench at every corner (met, 450.2 ns).
+     - ``warm_wake`` on the warm bench at every corner and sample, at both EN phases, and
+       ``warm_wake_hot`` at ss, 85 C, 1.71 V (see R20).
    * - R4
      - A 25 ns low pulse on EN between CLK_CAL edges discharges the bias while RDY stays high, or
        spoils the decision in progress.
@@ -143,7 +146,7 @@ in the README's table of results.
      - Budget in CPU minutes over every run, faults included: startup 10 a run, CI 150 in all. The
        startup_tt row is dropped. The time points of each phase were counted before anything was
        changed.
-     - CPU minutes of each bench in the README, from the CI run (not met: startup 41.8 CPU minutes a run, the model bench 95 CPU seconds in its longest run, 396 in all and 60 minutes of wall time, pending). Bypass, a looser reltol and more damping (xmu=0.4) were tried and rejected, with their effects in the design notes.
+     - CPU minutes of each bench in the README, from the CI run (not met: startup 22.5 wall minutes a run, the model bench 128 CPU seconds in its longest run, 316.8 CPU minutes in all and 50.6 minutes of wall time, pending). Bypass, a looser reltol and more damping (xmu=0.4) were tried and rejected, with their effects in the design notes.
    * - R15
      - With a reach of 1 LSB each way, a doubled extra LSB is trimmed out to about 0.85 LSB of INL,
        too close to the limit to be a reliable fault.
@@ -182,3 +185,59 @@ in the README's table of results.
        as the kit's dlclkp.
      - ``flow_hold_slow`` and ``flow_hold_fast`` (see the README). A gate-level run with
        back-annotated delays was not made, and the item stays on the pending list.
+   * - R17
+     - With CLK at 200 MHz in power-down the clock trunk and the twelve driver latches kept switching:
+       215.6 uA at ff, 85 C with every trim at 1111 (pdown deck with CLK running on commit db857bb),
+       against 1.71 uA with CLK stopped.
+     - high
+     - PD parks CK at the clock buffer's pin stage, as HOLD does. The always-off PMOS of the trim
+       inverters, the StrongARM's buffers and SR latch, the front end's reset inverter and the bias's
+       PD inverter are hvt.
+     - ``pd_current`` on ``pdown`` at ff, 85 C with CLK at 200 MHz, CLK_CAL running and every trim at
+       1111 from the controller's power-down state (met, 2.654 uA, 0.101 uA from VDDA, in the CI run named in the README; 215.6 uA before the fix).
+   * - R18
+     - Full scale over mismatch spread 1.223 to 1.312 mA (sigma 1.9 percent) against 1.2544 to
+       1.3056 mA, from the bias chain's small replicas.
+     - high
+     - The input and copy of the pin are stacks at 1.25 uA with IREF-gated cascodes, the VBN diode
+       eight units and the PMOS mirror 1:4. A gain sigma of 0.5 percent needs matched gates isolated
+       from the pin, an architecture change.
+     - ``full_scale_mismatch`` on the ``full_scale`` bench at tt, ss and ff over 10 samples
+       (missed: sigma 1.23, 1.48 and 1.11 percent at tt, ss and ff and 8 of 60 readings outside, against 1.8 to 2.1 percent before; pending with three recorded attempts in the design notes).
+   * - R19
+     - No row measured how far any source sits above saturation, and the units' drains sat at their
+       vdsat at ss, -40 C while the notes claimed 0.15 V. The lower VBC device was one 2.75 um device.
+     - high
+     - VBC is a stack of unit instances. A ``headroom`` bench prints the least VDS - VDSAT of the
+       array and the bias. VBC cannot rise for the units without squeezing the binary cascodes into
+       REF at ss, 85 C (``ref_match_hot``).
+     - ``headroom`` at tt, ss and ff (missed: -88.3, -71.1 and -88.0 mV at tt, ss and ff, against -59.5, -54.0 and -51.6 mV on the same bench with the signed-off bias; pending with three recorded attempts in the design notes), and in ``make crossings``.
+   * - R20
+     - The warm wake was judged at one EN phase and never at ss, 85 C, 1.71 V, and the output
+       overshot by 17 percent at 189 ns because IREF had no path until VBC rose.
+     - high
+     - The input and copy cascodes take their gates from IREF, the VBN diode's cascode a local VBC,
+       and VBC's feed 80 uA. The warm wake-up has its own bench from the state after a cold start,
+       at both EN phases.
+     - ``warm_wake``, ``warm_rdy_order`` at every corner and sample, ``warm_wake_hot`` and
+       ``warm_rdy_order_hot`` at ss, 85 C, 1.71 V, and the printed ``warm_overshoot`` (met: 350.5 ns at worst and 350.4 ns at ss, 85 C, 1.71 V, where 350.2 ns was read at one EN phase before; RDY margin at least 19.1 ns; no overshoot, where 17 percent was read before).
+   * - R21
+     - ``carry`` read 0 ns when the output never stepped.
+     - high
+     - The measurement fails when any 127/128 step is under 0.9 LSB.
+     - A unit test with one dead step (met), and ``carry_settle`` at every corner (met, 0.705 ns at worst).
+   * - R22
+     - ``make check`` ran signoff with the machine's own python3 and numpy, and ``.ci/run`` installed
+       no python3-venv.
+     - high
+     - The venv comes first on PATH for ``signoff run``, and ``.ci/run`` installs python3 and
+       python3-venv when they are missing.
+     - ``.ci/run`` on a clean clone (met, the CI run named in the README).
+   * - D4
+     - The standard-cell controller drove about fifty flops from one and2_0 on the gated clock, 2.5 ns
+       an edge, and with mismatch some flops took the next state: RDY never rose at a warm wake-up in
+       four of six runs.
+     - high
+     - A clkbuf_8 on each clock net of the synthesised netlist, as a clock tree places them.
+     - ``warm_wake`` with mismatch at every corner (see R20), ``power`` and ``pdown``, which simulate
+       the same netlist.

@@ -24,42 +24,47 @@ only restarts the bias.
 The current-source array is drawn (`layout/unary_array.py`), and every bench that holds it
 simulates its extracted netlist. The other blocks are simulated as schematics with junction areas
 and estimated wire loads. The controller runs through d_cosim in the startup bench and from the
-kit's standard-cell netlists in the power and power-down benches, and goes through the kit's stock
+kit's standard-cell netlists in the warm wake-up, power and power-down benches, and goes through the kit's stock
 OpenROAD flow (`flow/`). A real-number SystemVerilog model (`model/grovedac_model.sv`), fed with DC
 operating points of the extracted array at each corner and mismatch sample, runs the controller's
 RTL and gives the static linearity over all 256 codes and the SFDR.
 
 ## Results
 
-All figures are from one run of `.ci/run` on a clean clone of commit 3c6e3a5 (2026-12-22 and 23), with the
+All figures are from one run of `.ci/run` on a clean clone of commit 959abf3 (2026-12-23), with the
 unary array extracted from its layout (C only), every other block on the schematic with junction
 areas and estimated wire loads, and the controller through d_cosim in the startup bench and on the
-kit's standard cells in `power` and `pdown`. The model rows are the worst of ten fixed-seed mismatch
-samples at each corner, rows on the startup bench the worst of two, and `trim_reach_low` and
-`trim_reach_high` the worst of 30 samples at tt. The corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C)
-and ff (1.89 V, 85 C); `ref_match_hot` runs at ss, 85 C, 1.71 V and `cal_window_low_supply` at ff,
-85 C, 1.71 V. The flow rows come from one run of the stock flow, which times its slow and fast
-Liberty corners together. The verdict was SIGNOFF PASS for grovedac (every row met, and the three
-planted faults caught, among them the binary unit left out, at 1.24 to 1.60 LSB of `inl_cal`) and
-SIGNOFF PASS for unary_array (zero DRC errors in KLayout and Magic, an LVS match, its rows met at
-every corner, and the strapped unit caught by LVS). Stretch rows are marked; they gate nothing.
+kit's standard cells in `warm`, `power` and `pdown`. The model rows are the worst of ten fixed-seed
+mismatch samples at each corner, rows on the startup and warm benches the worst of two,
+`full_scale_mismatch` and `latch_offset` ten a corner, and `trim_reach_low` and `trim_reach_high` the
+worst of 30 samples at tt. The corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C) and ff (1.89 V,
+85 C); `ref_match_hot`, `warm_wake_hot` and `warm_rdy_order_hot` run at ss, 85 C, 1.71 V and
+`cal_window_low_supply` at ff, 85 C, 1.71 V. The flow rows come from one run of the stock flow, which
+times its slow and fast Liberty corners together.
+
+The verdict was SIGNOFF OPEN for grovedac: every row of the specification and every other project row
+was met and the three planted faults were caught (the binary unit left out at 1.27 to 1.57 LSB of
+`inl_cal`), and the two rows that failed, `full_scale_mismatch` and `headroom`, stand in
+`signoff/pending` with three recorded attempts each. unary_array gave SIGNOFF PASS (zero DRC errors in
+KLayout and Magic, an LVS match, its rows met at every corner, and the strapped unit caught by LVS).
+Stretch rows are marked; they gate nothing.
 
 | Row | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- |
-| inl_cal | model.inl_lsb | at most 0.75 LSB | 0.2546 | 0.3019 | 0.2371 |
-| inl_cal_stretch | model.inl_lsb | at most 0.5 LSB (stretch) | 0.2546 | 0.3019 | 0.2371 |
-| inl_raw | model.inl_raw_lsb | printed (stretch) | 0.4389 | 0.5071 | 0.4036 |
-| sfdr | model.sfdr_dbc | at least 50 dBc | 64.54 | 63.21 | 65.79 |
-| sfdr_stretch | model.sfdr_dbc | at least 56 dBc (stretch) | 64.54 | 63.21 | 65.79 |
-| cold_start | startup.t_cold_us | at most 10 us | 6.6 | 6.6 | 6.6 |
-| unary_agree | startup.spread_lsb | at most 0.5 LSB | 0.1495 | 0.1277 | 0.1129 |
-| warm_wake | startup.t_warm_ns | at most 500 ns | 350.2 | 350.2 | 350.1 |
-| carry_settle | carry.t_settle_ns | at most 3 ns | 0.6378 | 0.7293 | 0.5196 |
-| static_error | codes.err_lsb | at most 0.5 LSB | 0.08997 | 0.09246 | 0.08715 |
-| full_scale | codes.fs_ma | 1.2544 to 1.3056 mA | 1.275 |  |  |
-| power | power.power_mw | at most 7.5 mW | 3.087 |  |  |
-| pd_current | pdown.i_pd_ua | at most 5 uA |  |  | 1.71 |
-| model_agree | agree.err_lsb | at most 0.3 LSB | 0.1814 |  |  |
+| inl_cal | model.inl_lsb | at most 0.75 LSB | 0.2370 | 0.2552 | 0.2687 |
+| inl_cal_stretch | model.inl_lsb | at most 0.5 LSB (stretch) | 0.2370 | 0.2552 | 0.2687 |
+| inl_raw | model.inl_raw_lsb | printed (stretch) | 0.3729 | 0.4398 | 0.3397 |
+| sfdr | model.sfdr_dbc | at least 50 dBc (static SFDR) | 66.88 | 65.68 | 67.16 |
+| sfdr_stretch | model.sfdr_dbc | at least 56 dBc (stretch) | 66.88 | 65.68 | 67.16 |
+| cold_start | startup.t_cold_us | at most 10 us | 6.600 | 6.600 | 6.600 |
+| unary_agree | startup.spread_lsb | at most 0.5 LSB | 0.1056 | 0.1080 | 0.1225 |
+| warm_wake | warm.t_warm_ns | at most 500 ns | 350.0 | 350.5 | 349.8 |
+| carry_settle | carry.t_settle_ns | at most 3 ns | 0.6105 | 0.7049 | 0.5271 |
+| static_error | codes.err_lsb | at most 0.5 LSB | 0.1001 | 0.1024 | 0.1019 |
+| full_scale | codes.fs_ma | 1.2544 to 1.3056 mA | 1.276 |  |  |
+| power | power.power_mw | at most 7.5 mW | 3.330 |  |  |
+| pd_current | pdown.i_pd_ua | at most 5 uA |  |  | 2.654 |
+| model_agree | agree.err_lsb | at most 0.3 LSB | 0.0094 |  |  |
 | ctrl_bench | ctrl_bench.failures | at most 0 | 0 |  |  |
 | ctrl_reset | ctrl_reset.unknown_outputs | at most 0 | 0 |  |  |
 | flow_setup_slow | flow.setup_slack_slow_ns | at least 0 ns | 27.46 |  |  |
@@ -69,59 +74,67 @@ every corner, and the strapped unit caught by LVS). Stretch rows are marked; the
 | flow_violations | flow.violations | at most 0 | 0 |  |  |
 | decisions_wrong | startup.decisions_wrong | at most 0 | 0 | 0 | 0 |
 | decision_order | startup.order_breaks | at most 0 | 0 | 0 | 0 |
-| decision_margin | startup.decision_min_mv | printed (stretch) | 1.198 | 0.387 | 0.105 |
-| cold_rdy_order | startup.cold_rdy_margin_ns | at least 0 ns | 44.74 | 44.84 | 41.16 |
-| warm_rdy_order | startup.warm_rdy_margin_ns | at least 0 ns | 79.31 | 90.99 | 73.26 |
-| unary_inl | startup.inl_steps_lsb | at most 0.75 LSB | 0.1637 | 0.1899 | 0.1272 |
+| decision_margin | startup.decision_min_mv | printed (stretch) | 2.576 | 3.297 | 0.627 |
+| cold_rdy_order | startup.cold_rdy_margin_ns | at least 0 ns | 44.79 | 44.62 | 44.74 |
+| warm_rdy_order | warm.warm_rdy_margin_ns | at least 0 ns | 35.70 | 50.89 | 25.76 |
+| warm_wake_hot | warm.t_warm_ns | at most 500 ns |  | 350.4 |  |
+| warm_rdy_order_hot | warm.warm_rdy_margin_ns | at least 0 ns |  | 19.07 |  |
+| warm_overshoot | warm.warm_overshoot_pct | printed (stretch) | 0.000 | 0.000 | 0.000 |
+| unary_inl | startup.inl_steps_lsb | at most 0.75 LSB | 0.1480 | 0.1634 | 0.1357 |
 | driver_crossing | driver_cross.cross_frac | at least 0.6 VDDA | 0.8107 | 0.8199 | 0.7787 |
-| ref_match | ref_match.ref_err_pct | at most 0.1 % | 0.0334 | 0.06444 | 0.02482 |
-| ref_match_hot | ref_match.ref_err_pct | at most 0.1 % |  | 0.08924 |  |
-| cal_window_low_supply | frontend.v_window_mv | at least 150 mV |  |  | 183.2 |
-| vbn_settle | bias_settle.t_vbn_ns | at most 300 ns | 272 | 260 | 278.2 |
-| trim_centre_low | array_dc.balance_min | at least 6 | 6.925 | 6.901 | 6.961 |
-| trim_centre_high | array_dc.balance_max | at most 9 | 6.925 | 6.901 | 6.961 |
-| trim_reach_low | array_dc.balance_min | at least 1 | 4.321 |  |  |
-| trim_reach_high | array_dc.balance_max | at most 14 | 9.522 |  |  |
-| vbn_capacitance | array_dc.vbn_cap_pf | at most 1.5 pF | 1.343 | 1.378 | 1.317 |
-| decoder_delay | datapath.t_dec_ns | at most 1.5 ns | 0.2712 | 0.355 | 0.2389 |
-| latch_skew | datapath.skew_ps | at most 20 ps | 3.46 | 4.62 | 2.6 |
-| mirror_settle | frontend.t_mirror_ns | at most 800 ns | 210.5 | 185.3 | 264.7 |
-| cal_window | frontend.v_window_mv | at least 150 mV | 374.4 | 350.7 | 202.7 |
+| ref_match | ref_match.ref_err_pct | at most 0.1 % | 0.0405 | 0.0732 | 0.0316 |
+| ref_match_hot | ref_match.ref_err_pct | at most 0.1 % |  | 0.0911 |  |
+| cal_window_low_supply | frontend.v_window_mv | at least 150 mV |  |  | 181.3 |
+| vbn_settle | bias_settle.t_vbn_ns | at most 300 ns | 269.1 | 251.9 | 280.1 |
+| trim_centre_low | array_dc.balance_min | at least 6 | 6.783 | 6.783 | 6.820 |
+| trim_centre_high | array_dc.balance_max | at most 9 | 6.783 | 6.783 | 6.820 |
+| trim_reach_low | array_dc.balance_min | at least 1 | 3.762 |  |  |
+| trim_reach_high | array_dc.balance_max | at most 14 | 10.04 |  |  |
+| vbn_capacitance | array_dc.vbn_cap_pf | at most 1.5 pF | 1.411 | 1.437 | 1.387 |
+| pd_current_vdda | pdown.i_pd_vdda_ua | printed (stretch) |  |  | 0.101 |
+| pd_current_vddd | pdown.i_pd_vddd_ua | printed (stretch) |  |  | 2.553 |
+| decoder_delay | datapath.t_dec_ns | at most 1.5 ns | 0.2712 | 0.3550 | 0.2389 |
+| latch_skew | datapath.skew_ps | at most 20 ps | 3.45 | 4.62 | 2.60 |
+| mirror_settle | frontend.t_mirror_ns | at most 800 ns | 131.6 | 146.6 | 182.0 |
+| cal_window | frontend.v_window_mv | at least 150 mV | 366.0 | 344.3 | 195.5 |
 | cal_decision_high | frontend.cmp_pos | at least 1 | 1 | 1 | 1 |
 | cal_decision_low | frontend.cmp_neg | at most 0 | 0 | 0 | 0 |
+| latch_offset | latch_offset.vos_mv, 3 sigma | at most 25 mV | 6.81 | 6.58 | 7.08 |
+| full_scale_mismatch | full_scale.fs_ma | 1.2544 to 1.3056 mA (pending) | 1.268 to 1.330 | 1.251 to 1.326 | 1.286 to 1.340 |
+| headroom | headroom.headroom_mv | at least 50 mV (pending) | -88.27 | -71.13 | -87.95 |
 
-The model and the transistors are compared only at tt without mismatch, because a fixed seed draws
-other values in another deck. Outside CI, `make tone` played 256 samples of a full-scale tone through
-the core on transistors at tt with the extracted array and trims at mid code: 59.7 dBc on commit
-5d53705, against 58.6 dBc from the model for the same record and 58.9 dBc from the ideal codes.
+The SFDR rows are a static SFDR: the model takes the settled value of each sample, so cell delay and
+skew, glitch charge and clock feedthrough are not in them. The warm overshoot is the highest output
+through either wake above the full scale held before the power-down; the output now rises without
+overshoot (the largest reading, -0.0002 percent, is below the settled level). `full_scale_mismatch`
+has a sigma of 1.23, 1.48 and 1.11 percent at tt, ss and ff (8 of 60 readings outside), and
+`headroom` is set by the upper unit of the binary bit-0 stack; the design notes give both with their
+attempts. The model and the transistors are compared only at tt without mismatch, because a fixed seed
+draws other values in another deck. Outside CI, `make tone` played 256 samples of a full-scale tone
+through the core on transistors at tt with the extracted array and trims at mid code: 59.7 dBc on
+commit 5d53705, a record of 256 samples (25 cycles, 19.53 MHz), against 58.6 dBc from the model for
+the same record and 58.9 dBc from the ideal codes. It was not repeated with the rebuilt bias.
 
-CPU minutes of each bench in that run, summed over its runs from the run folders (wall time of each
-single-threaded run, up to eight at once on 8 cores): startup 251.0 (six runs, 41.8 a run), model
-36.7 (30 runs), frontend 26.8, codes 18.1, power 17.8, carry 10.5, array_dc 7.4 (33 runs), flow 5.3,
-pdown 5.0, agree 4.4, driver_cross 3.7, datapath 2.1, bias_settle 2.0, ref_match 0.6, ctrl_bench and
-ctrl_reset 0.5, the three planted faults of grovedac 13.2 (the binary unit 7.8, the thermometer gate
-5.0, the search sign 0.5), and the whole unary_array configuration (DRC, LVS, extraction, array_dc at
-three corners, its fault) 0.8. Their sum is 405.8 minutes. GNU time gave 395.7 CPU minutes (user and
-system) for the whole `make check`, in 59.7 minutes of wall time. The model bench's own count of
-its CPU time (ngspice and the model, from rusage) was 42.7 s a run on average and 95 s at most. The
-startup bench (budget 10 CPU minutes a run), the model bench in 4 of its 30 runs (budget 1 CPU
-minute a run), the sum (budget 150) and the wall time (budget 30 minutes) are over their budgets,
-which stays on `signoff/pending`. An earlier run of `.ci/run` on commit 0a9041a, which differs in the
-runner of the two command benches, the benches run outside CI and the documents, gave the same
-figures in 423.4 CPU minutes and 65.5 minutes.
+Wall minutes of each bench in that run, summed over its runs from the run folders (each
+single-threaded run, up to eight at once on 8 cores): startup 134.8 (six runs, 22.5 a run), model
+53.0 (30 runs), warm 46.7 (eight runs, 5.8 a run), codes 16.5, power 12.8, frontend 11.9, carry
+10.7, array_dc 6.0 (33 runs), pdown 4.6, agree 3.8, flow 3.4, driver_cross 1.6, bias_settle 1.5,
+full_scale 1.5 (30 runs), datapath 1.2, latch_offset 0.8 (30 runs), ref_match 0.4, ctrl_bench and
+ctrl_reset 0.4, headroom 0.2, the three planted faults of grovedac 14.9 (the binary unit 9.6, the
+thermometer gate 4.9, the search sign 0.4), and the whole unary_array configuration (DRC, LVS,
+extraction, array_dc at three corners, its fault) 0.8. Their sum is 327.4 wall minutes. GNU time gave
+316.8 CPU minutes (user and system) for the whole `make check`, in 50.6 minutes of wall time, against
+395.7 CPU minutes and 59.7 minutes in the CI run of 3c6e3a5. The startup bench (budget 10 CPU minutes
+a run), the sum (budget 150) and the wall time (budget 30 minutes) are still over their budgets,
+which stays on `signoff/pending`.
 
 ## Release
 
-`signoff run --release` holds every check to the release bars, with nothing open. It was run on
-unary_array (tree of commit 3c6e3a5) and gave SIGNOFF PASS. It was not run on grovedac, whose whole
-run costs about 420 CPU minutes. In the CI run above every row and check of grovedac passed and no
-item of either configuration stands in `signoff/pending`, so no row or check of either
-configuration was open in that run. The pending list holds five items of the project's own: the startup
-bench's budget of 10 CPU minutes a run and the CI budget of 150 CPU minutes and 30 minutes of wall
-time, both missed after three recorded attempts, the model bench's budget of 1 CPU minute a run,
-missed in 4 of 30 runs, the gate-level timing of the controller in zero-delay simulation, and the
-controller's missing junction leakage. They are budgets and
-estimates of the design, not rows of the specification, and they stay open until they are met.
+`signoff run --release` was not run on this tree: two rows of grovedac stand in `signoff/pending`
+(`full_scale_mismatch` and `headroom`), so no release can be cut. The pending list also holds five
+items of the project's own: the startup bench's budget of 10 CPU minutes a run and the CI budget of
+150 CPU minutes and 30 minutes of wall time, the model bench's budget of 1 CPU minute a run, the
+gate-level timing of the controller, and the controller's missing junction leakage.
 
 ## Use
 
@@ -168,7 +181,7 @@ sky130A kit under `$PDK_ROOT`.
 | --- | --- |
 | `make all` | gm/ID tables, bench stimulus, the Verilator library for d_cosim, the model, the standard-cell controller, the controller benches, the array layout |
 | `make model` | `build/model/grovedac_model`, the real-number model under Verilator |
-| `make cells` | the controller synthesised onto sky130_fd_sc_hd, as a SPICE subcircuit in `build/ctrl/`, with the `.ic` file of its state after RDY |
+| `make cells` | the controller synthesised onto sky130_fd_sc_hd, as a SPICE subcircuit in `build/ctrl/`, with the `.ic` files of its state after RDY and of its power-down state after a cold start |
 | `make flow` | the controller through the stock OpenROAD flow, with its slack and violations |
 | `make tone` | a 256-sample tone through the core on transistors at tt, and the model's SFDR for the same record, outside CI |
 | `make noise` | the StrongARM's noise estimate from `.noise` at the three corners, outside CI |
@@ -181,4 +194,4 @@ sky130A kit under `$PDK_ROOT`.
 | `make typical` | the startup bench at typical without mismatch |
 | `make startup_mismatch` | the startup bench at five mismatch samples a corner, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of process, temperature, supply and passives beyond the three corners (`tb/crossings.toml`), outside CI |
-| `make plots` | the datasheet plots from the waveforms of the last sign-off run and of `make tone` |
+| `make plots` | the datasheet plots from the waveforms of the last sign-off run (startup, warm wake-up, static error, model INL) and of `make tone` |
