@@ -32,7 +32,7 @@ CHARACTERISTICS = [
     ("vbn_settle", "VBN within 0.1 percent after EN", "", "extracted array", "300 ns"),
     ("decoder_delay", "Data pin to decoder output", "", "schematic", "1.5 ns"),
     ("latch_skew", "Spread of the twelve driver crossings", "", "schematic", "20 ps"),
-    ("latch_offset", "StrongARM input offset", "10 samples a corner", "schematic", "25 mV at 3 sigma"),
+    ("latch_offset", "StrongARM input offset, bounds at 3 sigma", "10 samples a corner", "schematic", "25 mV"),
 ]
 
 
@@ -54,7 +54,7 @@ def read_values(path):
 def summary(entries):
     """Minimum, typical (tt, or the median of the tt samples) and maximum, with the unit."""
     numbers = [value for _, value, _ in entries]
-    typical = sorted(value for where, value, _ in entries if where.split()[0] == "tt")
+    typical = sorted(value for where, value, _ in entries if where.split()[0].rstrip(",") == "tt")
     middle = typical[len(typical) // 2] if typical else None
     return min(numbers), middle, max(numbers), entries[0][2]
 
