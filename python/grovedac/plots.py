@@ -19,6 +19,16 @@ from grovedac import benches, model, stimulus  # noqa: E402
 from grovedac.measure import MeasurementError, boxcar, endpoint_inl, read_waveform  # noqa: E402
 
 
+def save_output_and_rdy(figure, axes, time_label, out):
+    axes[1].set_ylabel("RDY (V)")
+    axes[1].set_xlabel(time_label)
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
 def startup_plot(folder, out):
     wave = read_waveform(folder / "startup.dat", ["i(vloadp)", "v(rdy)"])
     ends, mean = boxcar(wave["time"], wave["i(vloadp)"], stimulus.PERIOD, stimulus.PERIOD / 2)
@@ -27,13 +37,7 @@ def startup_plot(folder, out):
     axes[0].set_ylabel("OUTP current (mA)")
     axes[0].set_title("Cold start and unary steps (tt, mismatch sample 1)")
     axes[1].plot(wave["time"] * 1e6, wave["v(rdy)"], linewidth=0.8, color="tab:orange")
-    axes[1].set_ylabel("RDY (V)")
-    axes[1].set_xlabel("time (us)")
-    for axis in axes:
-        axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=110)
-    plt.close(figure)
+    save_output_and_rdy(figure, axes, "time (us)", out)
 
 
 def warm_plot(folder, out):
@@ -49,13 +53,7 @@ def warm_plot(folder, out):
     axes[0].set_ylabel("OUTP current (mA)")
     axes[0].set_title("Warm wake-up at code 255 (tt, mismatch sample 1)")
     axes[0].legend(fontsize=8)
-    axes[1].set_ylabel("RDY (V)")
-    axes[1].set_xlabel("time after EN rises (ns)")
-    for axis in axes:
-        axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=110)
-    plt.close(figure)
+    save_output_and_rdy(figure, axes, "time after EN rises (ns)", out)
 
 
 def static_error_plot(folder, out):
