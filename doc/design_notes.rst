@@ -630,9 +630,11 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench at crossings of process, temperature, supply and
 passives that the specification's ranges allow beyond the three corners (``tb/crossings.toml``). The
-table below is from its run on commit dc1dd9e with the extracted array in every bench that holds it,
-and every row is met at every crossing. The tightest figure is ``vbn_settle`` at ss, 85 C, 1.71 V
-(297.8 ns against 300). The slow crossings with passives high and low read alike in every figure,
+table below is from its run on the circuits and benches of commit 959abf3, the CI run's, with the extracted
+array in every bench that holds it. Every row is met at every crossing but ``headroom``, which is
+missed there as at the corners, least at slow_hot_low (-109.3 mV); it stands on the pending list.
+The tightest met figure is ``vbn_settle`` at ss, 85 C, 1.71 V (291.7 ns against 300, 297.8 ns with
+the signed-off bias). The slow crossings with passives high and low read alike in every figure,
 so the res and cap corners do not reach these benches, whose only kit passive is the MIM capacitor of
 the integrator. Where a row was missed in an earlier run on the schematic array, the block was mended and the
 case kept as a project row: ``ref_match_hot`` (ss, 85 C, 1.71 V, mended in the VBC stack) and
@@ -650,32 +652,32 @@ case kept as a project row: ``ref_match_hot`` (ss, 85 C, 1.71 V, mended in the V
      - fast_passives_high
    * - vbn_settle (ns)
      - at most 300
-     - 260
-     - 277.4
-     - 297.8
-     - 260
+     - 251.9
      - 278.2
+     - 291.7
+     - 251.9
+     - 280.1
    * - trim_centre_low
      - at least 6
-     - 6.901
-     - 6.837
-     - 6.813
-     - 6.901
-     - 6.961
+     - 6.783
+     - 6.773
+     - 6.853
+     - 6.783
+     - 6.82
    * - trim_centre_high
      - at most 9
-     - 6.901
-     - 6.837
-     - 6.813
-     - 6.901
-     - 6.961
+     - 6.783
+     - 6.773
+     - 6.853
+     - 6.783
+     - 6.82
    * - vbn_capacitance (pF)
      - at most 1.5
-     - 1.378
-     - 1.343
-     - 1.37
-     - 1.378
-     - 1.317
+     - 1.437
+     - 1.411
+     - 1.427
+     - 1.437
+     - 1.387
    * - driver_crossing (VDDA)
      - at least 0.6
      - 0.8199
@@ -699,18 +701,18 @@ case kept as a project row: ``ref_match_hot`` (ss, 85 C, 1.71 V, mended in the V
      - 2.6
    * - mirror_settle (ns)
      - at most 800
-     - 185.3
-     - 248.1
-     - 204.7
-     - 185.3
-     - 271.9
+     - 146.6
+     - 185.2
+     - 148.5
+     - 146.6
+     - 193.1
    * - cal_window (mV)
      - at least 150
-     - 350.7
-     - 183.2
-     - 257.6
-     - 350.7
-     - 202.7
+     - 344.3
+     - 181.3
+     - 251.4
+     - 344.3
+     - 195.5
    * - cal_decision_high
      - at least 1
      - 1
@@ -727,11 +729,18 @@ case kept as a project row: ``ref_match_hot`` (ss, 85 C, 1.71 V, mended in the V
      - 0
    * - ref_match (%)
      - at most 0.1
-     - 0.06444
-     - 0.04077
-     - 0.08924
-     - 0.06444
-     - 0.02482
+     - 0.07317
+     - 0.04385
+     - 0.09112
+     - 0.07317
+     - 0.03156
+   * - headroom (mV)
+     - at least 50
+     - -71.13
+     - -96.71
+     - -109.3
+     - -71.13
+     - -87.95
 
 Longer mismatch run
 -------------------
