@@ -536,9 +536,11 @@ the rounding of the codes.
 Simulation time of the startup bench
 ------------------------------------
 
-The startup bench runs the whole circuit for 7.8 us: 1,560 CLK periods, 28 decisions and a warm
-wake-up, on about 1,500 devices with the extracted array. The time points of mismatch sample 1 at tt in the CI run (23,297
-points) split by phase as follows.
+The startup bench runs the whole circuit for 6.95 us: 1,380 CLK periods, 28 decisions and the unary
+steps, on about 1,600 devices with the extracted array. The power-down and the warm wake-up moved to
+the warm bench, and a run took 22.5 wall minutes in the CI run of 959abf3, eight simulations at once.
+Before that move the bench ran for 7.8 us, and the time points of mismatch sample 1 at tt in the CI
+run of ad653d4 (23,297 points) split by phase as follows.
 
 .. list-table::
    :header-rows: 1
