@@ -10,6 +10,7 @@ module grovedac_array #(
     input  logic             [CELLS*BITS-1:0] trim,
     input  logic                        [7:0] code,
     input  logic                              ref_en,
+    input  logic                              int_rst,
     input  logic                              strobe,
     output logic                              cmp,
     output real                               v_outp,
@@ -108,22 +109,46 @@ module grovedac_array #(
     return int'(trim[index*BITS+:BITS]);
   endfunction
 
-  // latch: sign of the mirrored reference less the selected cell, both at the reset level
+  // integrator and latch: the mirrored reference less the selected cell, both at the reset level,
+  // integrated from the release of the reset to the strobe, through any trim change in between
   real reference;
   real difference;
+  real charge;
+  realtime last_change;
 
-  always @(posedge strobe) begin
+  function automatic real net_current();
     int selected;
     selected = -1;
     for (int index = 0; index < CELLS; index++) if (sel[index]) selected = index;
-    if (selected < 0) $fatal(1, "strobe with no unary cell on CAL");
+    if (selected < 0) return 0.0;
     reference = 0.0;
     if (ref_en) begin
       reference = extra_ref;
       for (int bit_index = 0; bit_index < BINARY; bit_index++) reference += binary_ref[bit_index];
     end
-    difference = mirror_ratio * reference - cal_current[selected][trim_of(selected)];
-    cmp <= difference > 0.0;
+    return mirror_ratio * reference - cal_current[selected][trim_of(selected)];
+  endfunction
+
+  always @(negedge int_rst) begin
+    charge = 0.0;
+    last_change = $realtime;
+    difference = net_current();
+  end
+
+  always @(trim or sel or ref_en) begin
+    if (!int_rst) begin
+      charge += difference * ($realtime - last_change);
+      last_change = $realtime;
+      difference = net_current();
+    end
+  end
+
+  always @(posedge strobe) begin
+    if ($countones(sel) != 1) $fatal(1, "strobe with no unary cell on CAL");
+    if (int_rst) $fatal(1, "strobe with the integrator in reset");
+    charge += difference * ($realtime - last_change);
+    last_change = $realtime;
+    cmp <= charge > 0.0;
   end
 
   // settled outputs: each side sinks I0 + G (V - level) from VDDA through the load.
@@ -217,6 +242,7 @@ module grovedac_model;
       .trim(trim_array),
       .code(code),
       .ref_en(ref_en),
+      .int_rst(int_rst),
       .strobe(strobe),
       .cmp(cmp),
       .v_outp(v_outp),

@@ -79,6 +79,7 @@ module grovedac_ctrl #(
   logic valid_next;
   logic rdy_next;
   logic [CELLS*BITS-1:0] trim_next;
+  logic [BITS-1:0] trial;
 
   always_comb begin
     state_next = state;
@@ -89,6 +90,7 @@ module grovedac_ctrl #(
     valid_next = valid;
     rdy_next = rdy_q;
     trim_next = trim;
+    trial = '0;
 
     if (!en_sync) begin
       state_next = OFF;
@@ -119,9 +121,18 @@ module grovedac_ctrl #(
 
         SEARCH: begin
           phase_next = phase + 2'd1;
+
+          // the second half of the integration runs one code below the trial, so the trial
+          // is judged half a step low and the kept code ends nearest the reference
+          if (phase == 2'd1) trim_next[int'(cell_index)*BITS+:BITS] = trim[int'(cell_index)*BITS+:BITS] - 1'b1;
+
           if (phase == 2'd3) begin
+            trial = trim[int'(cell_index)*BITS+:BITS] + 1'b1;
+
             // cmp high: the cell is still weaker than the reference, so the trial bit stays
-            if (!cmp) trim_next[int'(cell_index)*BITS+int'(bit_index)] = 1'b0;
+            if (!cmp) trial[bit_index] = 1'b0;
+            trim_next[int'(cell_index)*BITS+:BITS] = trial;
+
             if (bit_index != 0) begin
               bit_next = bit_index - 2'd1;
               trim_next[int'(cell_index)*BITS+int'(bit_index)-1] = 1'b1;

@@ -52,6 +52,7 @@ module ctrl_bench;
       .trim(trim),
       .code(8'd0),
       .ref_en(ref_en),
+      .int_rst(int_rst),
       .strobe(strobe),
       .cmp(cmp),
       .v_outp(v_outp),
@@ -112,11 +113,12 @@ module ctrl_bench;
 
   always @(posedge strobe) check(ref_en, "decision taken with REF_EN low");
 
-  // the search keeps the highest code at which the cell is still weaker than the reference
+  // the search keeps the code nearest the reference: the highest whose midpoint with the code
+  // below still lies under it
   function automatic int expected(int index);
     int code;
     code = 0;
-    while (code < 15 && array.cal_current[index][code + 1] < reference()) code++;
+    while (code < 15 && (array.cal_current[index][code] + array.cal_current[index][code + 1]) / 2.0 < reference()) code++;
     return code;
   endfunction
 
@@ -141,7 +143,7 @@ module ctrl_bench;
 
   // a target of t puts the cell's balance t steps above trim code 0
   task automatic set_targets(int variant);
-    real values[2][CELLS] = '{'{7.5, 3.2, 12.7, 0.4, 15.6, 9.1, 5.5}, '{14.3, 8.6, 1.5, 10.2, 6.8, 2.9, 11.4}};
+    real values[2][CELLS] = '{'{7.2, 3.2, 12.7, 0.4, 15.6, 9.1, 5.8}, '{14.3, 8.6, 1.2, 10.2, 6.8, 2.9, 11.4}};
     real step, shift;
     for (int index = 0; index < CELLS; index++) begin
       target[index] = values[variant][index];

@@ -250,10 +250,11 @@ def test_held_levels_end_before_the_edge(monkeypatch):
     assert error() > 0.01
 
 
-def search_trace(folder, balance, flip=None, swap=None, strobes=None, drop=None):
+def search_trace(folder, balance, flip=None, swap=None, strobes=None, drop=None, split=True):
     """Waveforms of a calibration, one decision every four CLK_CAL cycles of 50 ns.
 
-    balance holds each cell's highest code below the reference; one trim step integrates to 60 mV.
+    balance holds each cell's highest code whose midpoint with the code below lies under the reference; one
+    trim step integrates to 60 mV, and the second half of each integration runs one code below the trial.
     flip is (cell, bit) whose CMP reads wrong, swap is (cell, bit) whose difference takes that of the next decision.
     """
     period, supply, start = 50e-9, 1.8, 1e-6
@@ -291,11 +292,12 @@ def search_trace(folder, balance, flip=None, swap=None, strobes=None, drop=None)
         cmp_b += [(strobe_at + 0.4e-9, cmp_b[-1][1]), (strobe_at + 0.5e-9, level)]
         cal += [(reset + 0.5e-9, cal[-1][1]), (reset + 1e-9, 1.0), (reset + period, 1.0),
                 (strobe_at, 1.0 + difference), (strobe_at + 0.3e-9, 1.0 + difference), (strobe_at + 1e-9, 1.1)]
-        trims[4 * cell:4 * cell + 4] = [(trial >> bit) & 1 for bit in range(4)]
-        held = search[:, 0] > reset + 0.5e-9
-        search[held, 1:] = 0
-        search[np.ix_(held, [1 + cell])] = supply
-        search[np.ix_(held, list(range(8, 36)))] = trims * supply
+        for code, begin in ((trial, reset), (trial - 1 if split else trial, reset + 2 * period)):
+            trims[4 * cell:4 * cell + 4] = [(code >> bit) & 1 for bit in range(4)]
+            held = search[:, 0] > begin + 0.5e-9
+            search[held, 1:] = 0
+            search[np.ix_(held, [1 + cell])] = supply
+            search[np.ix_(held, list(range(8, 36)))] = trims * supply
     time = np.arange(0, end, 0.25e-9)
     columns = {"v(clk_cal)": clock, "v(xdut.xcore.cal)": cal, "v(xdut.strobe)": strobe, "v(xdut.cmp_b)": cmp_b}
     sampled = {name: np.interp(time, *zip(*points)) for name, points in columns.items()}
@@ -321,6 +323,12 @@ def test_trace_of_a_clean_search(tmp_path):
     assert figures["order_breaks"] == 0
     assert figures["decision_min_mv"] == pytest.approx(30.0, abs=0.5)
     assert "decision_wrong_min_mv" not in figures
+
+
+def test_trace_needs_the_code_below_in_the_second_half(tmp_path):
+    search_trace(tmp_path, BALANCE, split=False)
+    with pytest.raises(MeasurementError, match="second half"):
+        benches.decision_trace(tmp_path)
 
 
 def test_trace_catches_a_wrong_decision(tmp_path):

@@ -15,10 +15,10 @@ STEP = 0.134
 
 
 def ideal_values(offsets=None, binary=None, extra=1.0, mirror=1.0):
-    """Parameters of an array whose cells balance at trim code 7.5; offsets and binary in LSB."""
+    """Parameters of an array whose cells balance at trim code 7.2; offsets and binary in LSB."""
     offsets = offsets or {}
     binary = binary or {bit: 2 ** bit for bit in model.BINARY_BITS}
-    unary = {cell: [(32 - 7.5 * STEP + STEP * code + offsets.get(cell, 0.0)) * I_LSB for code in range(16)]
+    unary = {cell: [(32 - 7.2 * STEP + STEP * code + offsets.get(cell, 0.0)) * I_LSB for code in range(16)]
              for cell in range(1, 8)}
     return {
         "vdda": 1.8, "level": 1.8 - 250 * 637.5e-6, "load_resistance": 250.0, "load_capacitance": 0.5e-12,
@@ -181,7 +181,7 @@ def test_model_trims_and_sweeps_an_ideal_array(tmp_path):
     values = ideal_values(offsets={3: -0.5, 6: 0.3})
     output = run_binary(tmp_path, values)
 
-    # a cell is left at its highest code below the reference; 0.5 LSB weak is 3.7 steps up
+    # a cell is left at the code nearest the reference; 0.5 LSB weak is 3.7 steps up
     trims = {cell: 7 for cell in range(1, 8)}
     trims[3] = 11
     trims[6] = 5

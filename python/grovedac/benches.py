@@ -217,6 +217,9 @@ def warm_figures(folder):
 def decision_trace(folder):
     """Every search decision of the run: cell, trial code, V(CAL) - V(INTN) at the strobe and CMP as read.
 
+    The trial code is held through the reset and the first half of the integration, and the code below it
+    through the second half, so that the trial is judged half a step low.
+
     CMP is 1 when the mirrored reference has charged CAL above INTN, that is, when the cell is weaker than
     the reference. The controller sees CMP through its input inverter (cmp_b) and takes it at the CLK_CAL
     edge after the strobe.
@@ -236,7 +239,7 @@ def decision_trace(folder):
     decisions = []
     for at, first in zip(strobes, firsts):
         before, after = edges[edges <= at], edges[edges > at]
-        if len(before) < 2 or len(after) == 0:
+        if len(before) < 3 or len(after) == 0:
             raise MeasurementError(f"strobe at {at * 1e6:.4f} us lacks a CLK_CAL cycle before it or an edge after it")
 
         # last point before STROBE leaves ground, ahead of the latch's kickback
@@ -244,7 +247,11 @@ def decision_trace(folder):
         if len(low) == 0:
             raise MeasurementError(f"STROBE never low before {at * 1e6:.4f} us")
         cmp = np.interp(hold_end(after[0]), time, wave["v(xdut.cmp_b)"]) < high / 2
-        cell, code = trial(search, before[-2] + HOLD_MARGIN, hold_end(before[-1]), high)
+        cell, code = trial(search, before[-3] + HOLD_MARGIN, hold_end(before[-2]), high)
+        second = trial(search, before[-2] + HOLD_MARGIN, hold_end(before[-1]), high)
+        if second != (cell, code - 1):
+            raise MeasurementError(f"strobe at {at * 1e6:.4f} us: cell {second[0]} code {second[1]} in the second half, "
+                                   f"expected cell {cell} code {code - 1}")
         decisions.append({"time": at, "cell": cell, "code": code, "difference": float(difference[low[-1]]),
                           "cmp": bool(cmp)})
 
