@@ -66,7 +66,21 @@ xdut vdda 0 vddd 0 iref clk d7 d6 d5 d4 d3 d2 d1 d0 clk_cal rst_n en rdy outp ou
 
 .control
 save i(vloadp) v(rdy) v(vdda) v(clk_cal) v(xdut.xcore.cal) v(xdut.xcore.intn) v(xdut.strobe) v(xdut.cmp_b) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.trim6) v(xdut.trim7) v(xdut.trim8) v(xdut.trim9) v(xdut.trim10) v(xdut.trim11) v(xdut.trim12) v(xdut.trim13) v(xdut.trim14) v(xdut.trim15) v(xdut.trim16) v(xdut.trim17) v(xdut.trim18) v(xdut.trim19) v(xdut.trim20) v(xdut.trim21) v(xdut.trim22) v(xdut.trim23) v(xdut.trim24) v(xdut.trim25) v(xdut.trim26) v(xdut.trim27)
+* the solver's own counters at the end of the bias wait and of each cell's search, on CLK_CAL edges
+stop when time = 999.95n
+stop when time = 1799.95n
+stop when time = 2599.95n
+stop when time = 3399.95n
+stop when time = 4199.95n
+stop when time = 4999.95n
+stop when time = 5799.95n
+stop when time = 6599.95n
 tran 0.1n 6.951u 0 2n
+repeat 8
+rusage tranpoints traniter trantime
+resume
+end
+rusage tranpoints traniter trantime
 meas tran trim0 find v(xdut.trim0) at=6.95u
 meas tran trim1 find v(xdut.trim1) at=6.95u
 meas tran trim2 find v(xdut.trim2) at=6.95u

@@ -409,3 +409,30 @@ def test_model_tone_on_ideal_and_bent_levels(tmp_path):
     (tmp_path / "model.out").write_text("rdy_cycles 133\n")
     with pytest.raises(MeasurementError):
         benches.model_tone_figures(tmp_path)
+
+
+def solver_log(points, iterations, seconds):
+    """An ngspice log with the counters printed at each stop, running totals of the windows given."""
+    lines, totals = ["Circuit: startup"], [0, 0, 0.0]
+    for window in zip(points, iterations, seconds):
+        totals = [total + value for total, value in zip(totals, window)]
+        lines += [f"Transient timepoints = {totals[0]}", f"Transient iterations = {totals[1]}",
+                  f"Transient analysis time = {totals[2]:.3f}", "Doing analysis at TEMP = 27.000000"]
+    return "\n".join(lines) + "\n"
+
+
+def test_solver_profile_takes_each_window_apart():
+    points = [1000, 2000, 2100, 2000, 1900, 2000, 2000, 2000, 500]
+    iterations = [3000, 8000, 44000, 8000, 7600, 8000, 8000, 8000, 1500]
+    seconds = [10.0, 30.0, 120.0, 30.0, 29.0, 30.0, 30.0, 30.0, 5.0]
+    profile = benches.solver_profile(solver_log(points, iterations, seconds))
+    assert [row["points"] for row in profile] == points
+    assert [row["iterations"] for row in profile] == iterations
+    assert [row["cpu_s"] for row in profile] == pytest.approx(seconds, abs=1e-3)
+    assert profile[2]["window"] == "cell 2 search"
+
+
+def test_solver_profile_needs_every_window():
+    log = solver_log([1000] * 8, [3000] * 8, [1.0] * 8)
+    with pytest.raises(MeasurementError, match="counters"):
+        benches.solver_profile(log)

@@ -5,6 +5,7 @@ Prints "name = value" lines and exits non-zero when a figure cannot be measured.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -136,6 +137,40 @@ def wake_times(wave, ends, mean, start, stop, full_scale, supply):
     return settled, rises[0] - start
 
 
+PROFILE_WINDOWS = ["bias wait"] + [f"cell {cell} search" for cell in range(1, CELLS + 1)] + ["unary steps"]
+COUNTER = re.compile(r"^Transient (timepoints|iterations|analysis time) = ([-+0-9.eE]+)\s*$", re.M)
+
+
+def solver_profile(log):
+    """Time points, Newton iterations and CPU seconds of each window, from the counters that the deck prints
+    at the end of the bias wait, of each cell's search and of the run."""
+    found = COUNTER.findall(log)
+    if len(found) != 3 * len(PROFILE_WINDOWS):
+        raise MeasurementError(f"{len(found)} solver counters in the log, {3 * len(PROFILE_WINDOWS)} expected")
+    totals = []
+    for index in range(0, len(found), 3):
+        names = [name for name, _ in found[index:index + 3]]
+        if names != ["timepoints", "iterations", "analysis time"]:
+            raise MeasurementError(f"solver counters out of order: {names}")
+        totals.append([float(value) for _, value in found[index:index + 3]])
+    profile, before = [], [0.0, 0.0, 0.0]
+    for window, total in zip(PROFILE_WINDOWS, totals):
+        points, iterations, seconds = (now - then for now, then in zip(total, before))
+        if points <= 0 or iterations < points or seconds < 0:
+            raise MeasurementError(f"{window}: {points:.0f} points, {iterations:.0f} iterations, {seconds:.3g} s")
+        profile.append({"window": window, "points": int(points), "iterations": int(iterations), "cpu_s": seconds})
+        before = total
+    return profile
+
+
+def write_profile(path, profile):
+    with open(path, "w") as handle:
+        handle.write("window points iterations iterations_per_point cpu_s\n")
+        for row in profile:
+            handle.write(f"{row['window'].replace(' ', '_')} {row['points']} {row['iterations']} "
+                         f"{row['iterations'] / row['points']:.2f} {row['cpu_s']:.1f}\n")
+
+
 def startup_figures(folder):
     wave = read_waveform(folder / "startup.dat", ["i(vloadp)", "v(rdy)", "v(vdda)"])
     time, current = wave["time"], wave["i(vloadp)"]
@@ -175,6 +210,15 @@ def startup_figures(folder):
     decisions = decision_trace(folder)
     write_trace(folder / "decisions.txt", decisions)
     figures.update(trace_figures(decisions))
+
+    log = folder / "run.log"
+    if not log.exists():
+        raise MeasurementError(f"no ngspice log at {log}")
+    profile = solver_profile(log.read_text(errors="replace"))
+    write_profile(folder / "profile.txt", profile)
+    figures["solver_cpu_min"] = sum(row["cpu_s"] for row in profile) / 60
+    figures["solver_points"] = sum(row["points"] for row in profile)
+    figures["search_iterations_per_point"] = max(row["iterations"] / row["points"] for row in profile[1:-1])
     return figures
 
 
