@@ -14,9 +14,11 @@ creference iref 0 1p
 xbias iref pd vbn vbc vdda 0 bias
 
 * sweep indices: the cell on CAL (0 for none), the cell on OUTP (1 to 7 unary, 8 to 12 binary
-* bits 4 to 0, 0 for none), the trim code of every cell and the OUTP level
+* bits 4 to 0, 0 for none), the trim code of every cell and the OUTP level; while a cell is on
+* CAL its neighbour takes OUTP, so that one sweep of the CAL cell gives both tables
 vcal_cell cal_cell 0 0
-vout_cell out_cell 0 0
+vout_select out_select 0 0
+bout_cell out_cell 0 v = v(cal_cell) < 0.5 ? v(out_select) : (v(cal_cell) < 6.5 ? v(cal_cell) + 1 : 1)
 vcode code 0 0
 vlevel level 0 1
 
@@ -70,9 +72,10 @@ xarray outp outn cal_array ref_array up1 up2 up3 up4 up5 up6 up7 un1 un2 un3 un4
 vref ref ref_array 0
 xfrontend ref cal_frontend intn refen_frontend 0 vbn vbc vdda 0 cal_frontend
 
-* CAL held at the REF level, the reset level of a decision, with the cell and the mirror
-* output sensed apart
+* CAL and INTN held at the REF level, the reset level of a decision, with the cell and the
+* mirror output sensed apart; a floating INTN kept every op at the 100-iteration limit
 ecal cal_hold 0 ref 0 1
+eintn intn 0 ref 0 1
 vcal_array cal_hold cal_array 0
 vcal_mirror cal_frontend cal_hold 0
 
@@ -83,63 +86,51 @@ vref_level ref_level 0 1
 voutp outp_level outp 0
 voutn outn 0 {vdd - v_step}
 
-* an op took 46 Newton iterations without this shunt, and 162 where it fell back to gmin
-* stepping, against about 29 with it; it moves no reading by more than 2 pA
+* the sweeps took 2,895 Newton iterations without this shunt against 1,994 with it, and it
+* moves no reading by more than 2 pA
 .option rshunt=1e12
 
+* A point started from its neighbour's solution passes the default reltol of 1e-3 with its
+* currents still up to 4 nA off, which gave a negative binary conductance. 1e-5 holds every
+* reading within 10 pA of a cold op.
+.option reltol=1e-5
+
 .control
-* one row an op, appended to points.dat, each with the indices that it was taken at; the
-* plots are destroyed before each op, so a failed op can never hand on a stale row
+* The deck is read under HSPICE compatibility, which also makes every DC sweep point a cold op.
+* ngspice sets its compatibility flags only when it reads a file, so a script that does nothing
+* is read after ngbehavior is cleared; the circuit and its mismatch draws stay as read.
+set ngbehavior=std
+echo "*ng_script" > standard.script
+source standard.script
+
+* Three DC sweeps, whose plots are destroyed before each one, so a failed sweep can never hand
+* on a stale plot
 set wr_vecnames
 set wr_singlescale
 set appendwrite
-set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
-set cells = ( 1 2 3 4 5 6 7 )
-set ref_sum = 0
 
 * each unary cell into CAL at every trim code, its neighbour into OUTP in the middle of the
-* swing, binary section and extra LSB on REF
+* swing, binary section and extra LSB on REF; trim code inner, cell outer
 alter vlevel dc = 1
-foreach code $codes
-  alter vcode dc = $code
-  foreach cell $cells
-    let next = $cell + 1 - 7 * floor($cell / 7)
-    alter vcal_cell dc = $cell
-    alter vout_cell dc = $&next
-    destroy all
-    op
-    wrdata points.dat v(refen) v(code) v(cal_cell) v(out_cell) v(level) i(vcal_array) i(vcal_mirror) i(vref) v(ref) i(voutp) v(outp)
-    unset wr_vecnames
-    let ref_sum = $ref_sum + v(ref)
-    set ref_sum = "$&ref_sum"
-  end
-end
+destroy all
+dc vcode 0 15 1 vcal_cell 1 7 1
+wrdata points.dat v(refen) v(code) v(cal_cell) v(out_cell) v(level) i(vcal_array) i(vcal_mirror) i(vref) v(ref) i(voutp) v(outp)
+unset wr_vecnames
+let ref_level = mean(v(ref))
 
 * every cell alone on OUTP at trim code 8 and REFEN low: unary cells at the top of the swing,
 * binary cells at the middle, the top and the REF level
-let ref_level = $ref_sum / 112
 alter vref_level dc = $&ref_level
 alter vrefen dc = 0
 alter vcal_cell dc = 0
 alter vcode dc = 8
-set unary = ( 1 2 3 4 5 6 7 )
-set binary = ( 8 9 10 11 12 )
-set binary_levels = ( 1 2 3 )
 alter vlevel dc = 2
-foreach cell $unary
-  alter vout_cell dc = $cell
-  destroy all
-  op
-  wrdata points.dat v(refen) v(code) v(cal_cell) v(out_cell) v(level) i(vcal_array) i(vcal_mirror) i(vref) v(ref) i(voutp) v(outp)
-end
-foreach cell $binary
-  alter vout_cell dc = $cell
-  foreach level $binary_levels
-    alter vlevel dc = $level
-    destroy all
-    op
-    wrdata points.dat v(refen) v(code) v(cal_cell) v(out_cell) v(level) i(vcal_array) i(vcal_mirror) i(vref) v(ref) i(voutp) v(outp)
-  end
-end
+destroy all
+dc vout_select 1 7 1
+wrdata points.dat v(refen) v(code) v(cal_cell) v(out_cell) v(level) i(vcal_array) i(vcal_mirror) i(vref) v(ref) i(voutp) v(outp)
+
+destroy all
+dc vlevel 1 3 1 vout_select 8 12 1
+wrdata points.dat v(refen) v(code) v(cal_cell) v(out_cell) v(level) i(vcal_array) i(vcal_mirror) i(vref) v(ref) i(voutp) v(outp)
 .endc
 .end
