@@ -169,6 +169,45 @@ def test_parameters_refuse_a_cell_far_off(tmp_path):
         model.parameters(model.read_points(tmp_path / "points.dat"), 1.8)
 
 
+def swap_bits(code, first, second):
+    if (code >> first & 1) != (code >> second & 1):
+        code ^= 1 << first | 1 << second
+    return code
+
+
+def test_parameters_take_a_sound_trim_table(tmp_path):
+    values = ideal_values(offsets={4: 0.2})
+    write_points(tmp_path / "points.dat", values)
+    result = model.parameters(model.read_points(tmp_path / "points.dat"), 1.8)
+    steps = np.diff(result["unary_cal"][4]) / I_LSB
+    assert steps == pytest.approx([STEP] * 15, abs=1e-9)
+
+
+@pytest.mark.parametrize("table, where", [("unary_cal", "into CAL"), ("unary_out", "into OUTP")])
+def test_parameters_refuse_two_trim_bits_swapped(tmp_path, table, where):
+    values = ideal_values()
+    values["unary_out"] = {cell: list(codes) for cell, codes in values["unary_cal"].items()}
+    sound = values[table][4]
+    values[table][4] = [sound[swap_bits(code, 1, 2)] for code in range(16)]
+    write_points(tmp_path / "points.dat", values)
+    # codes 1 and 2 read codes 1 and 4, a step of three
+    with pytest.raises(MeasurementError, match=f"unary cell 4 {where}: trim step from code 1 to 2 reads 0.402 LSB"):
+        model.parameters(model.read_points(tmp_path / "points.dat"), 1.8)
+
+
+@pytest.mark.parametrize("factor", [0.3, 2.5])
+def test_parameters_refuse_a_trim_step_too_small_or_large(tmp_path, factor):
+    values = ideal_values()
+    values["unary_cal"] = {cell: list(codes) for cell, codes in values["unary_cal"].items()}
+    # one step scaled, the codes above it moved with it
+    table = values["unary_cal"][6]
+    shift = (factor - 1) * STEP * I_LSB
+    values["unary_cal"][6] = table[:8] + [value + shift for value in table[8:]]
+    write_points(tmp_path / "points.dat", values)
+    with pytest.raises(MeasurementError, match="unary cell 6 into CAL: trim step from code 7 to 8"):
+        model.parameters(model.read_points(tmp_path / "points.dat"), 1.8)
+
+
 # the SystemVerilog model against closed-form answers
 
 def run_binary(tmp_path, values, arguments=()):

@@ -20,6 +20,7 @@ LOAD_RESISTANCE = 250.0
 LOAD_CAPACITANCE = 0.5e-12
 TONE_SAMPLES = 4096
 TONE_CYCLES = 389
+TRIM_STEP_LSB = (0.05, 0.3)
 
 DECK = Path("tb/model_dc.sp")
 MODEL = Path("build/model/grovedac_model")
@@ -70,6 +71,16 @@ def positive(value, what, low, high):
     return value
 
 
+def check_trim_steps(table, what):
+    """Every step of a 16-code trim table, code k+1 less code k, inside TRIM_STEP_LSB."""
+    low, high = TRIM_STEP_LSB
+    for code in range(TRIM_CODES - 1):
+        step = (table[code + 1] - table[code]) / I_LSB
+        if not low <= step <= high:
+            raise MeasurementError(f"{what}: trim step from code {code} to {code + 1} reads {step:.4g} LSB, "
+                                   f"outside {low} to {high} LSB")
+
+
 def parameters(points, vdda):
     """Model parameters from the DC points, checked for range."""
     calibration = [point(points, ("cal", cell, cell % CELLS + 1, code, 1))
@@ -104,6 +115,8 @@ def parameters(points, vdda):
         top = point(points, ("out", 0, cell, 8, 2))
         for value in cal + out:
             positive(value, f"unary cell {cell}", 28 * I_LSB, 36 * I_LSB)
+        check_trim_steps(cal, f"unary cell {cell} into CAL")
+        check_trim_steps(out, f"unary cell {cell} into OUTP")
         result["unary_cal"][cell] = cal
         result["unary_out"][cell] = out
         result["unary_conductance"][cell] = (top["i(voutp)"] - out[8]) / (top["v(outp)"] - level)
