@@ -155,7 +155,7 @@ def read_model_output(path):
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
         raise MeasurementError(f"{path}: the model wrote nothing")
-    result = {"trim": {}, "sweep": {}, "raw": {}, "tone": {}, "average": {}, "rdy_cycles": None}
+    result = {"trim": {}, "sweep": {}, "raw": {}, "code": {}, "tone": {}, "average": {}, "rdy_cycles": None}
     ended = False
     for number, line in enumerate(path.read_text().split("\n"), start=1):
         words = line.split()
@@ -175,6 +175,7 @@ def read_model_output(path):
                 result[kind][int(words[1])] = float(words[2])
             elif kind == "tone" and len(words) == 5:
                 sample = int(words[1])
+                result["code"][sample] = int(words[2])
                 result["tone"][sample] = float(words[3])
                 result["average"][sample] = float(words[4])
             else:
@@ -192,6 +193,8 @@ def read_model_output(path):
         raise MeasurementError(f"{path}: an output is not finite")
     if any(not 0 <= code < TRIM_CODES for code in result["trim"].values()):
         raise MeasurementError(f"{path}: a trim code lies outside 0 to 15")
+    if any(not 0 <= code < 256 for code in result["code"].values()):
+        raise MeasurementError(f"{path}: a tone code lies outside 0 to 255")
     if result["rdy_cycles"] is None:
         raise MeasurementError(f"{path}: no RDY cycle count")
     return result
@@ -237,16 +240,21 @@ def run_model(folder, values, model=MODEL, arguments=()):
     return read_model_output(folder / "model.out")
 
 
-def run(folder, header, netlist, vdda, model=MODEL):
+def dc_parameters(folder, header, netlist, vdda):
+    """Runs the DC deck in folder and returns the model parameters from its points."""
     folder = Path(folder)
-    if not Path(model).exists():
-        raise MeasurementError(f"no model binary at {model}; run make all")
     (folder / "points.dat").unlink(missing_ok=True)
     try:
         run_ngspice(deck_text(header, netlist), folder / "model_dc", minutes=10)
     except SimulationError as error:
         raise MeasurementError(str(error)) from None
-    values = parameters(read_points(folder / "points.dat"), vdda)
+    return parameters(read_points(folder / "points.dat"), vdda)
+
+
+def run(folder, header, netlist, vdda, model=MODEL):
+    if not Path(model).exists():
+        raise MeasurementError(f"no model binary at {model}; run make all")
+    values = dc_parameters(folder, header, netlist, vdda)
     return figures(run_model(folder, values, model), values)
 
 
