@@ -14,8 +14,8 @@ creference iref 0 1p
 xbias iref pd vbn vbc vdda 0 bias
 
 * sweep indices: the cell on CAL (0 for none), the cell on OUTP (1 to 7 unary, 8 to 12 binary
-* bits 4 to 0, 0 for none), the trim code of every cell and the OUTP level; while a cell is on
-* CAL its neighbour takes OUTP, so that one sweep of the CAL cell gives both tables
+* bits 4 to 0, 0 for none), the trim code of every cell and the OUTP level. While a cell is on
+* CAL its neighbour takes OUTP, so one sweep of the CAL cell gives both trim tables.
 vcal_cell cal_cell 0 0
 vout_select out_select 0 0
 bout_cell out_cell 0 v = v(cal_cell) < 0.5 ? v(out_select) : (v(cal_cell) < 6.5 ? v(cal_cell) + 1 : 1)
@@ -73,7 +73,7 @@ vref ref ref_array 0
 xfrontend ref cal_frontend intn refen_frontend 0 vbn vbc vdda 0 cal_frontend
 
 * CAL and INTN held at the REF level, the reset level of a decision, with the cell and the
-* mirror output sensed apart; a floating INTN kept every op at the 100-iteration limit
+* mirror output sensed apart. INTN left floating cost 100 Newton iterations a point, against 34.
 ecal cal_hold 0 ref 0 1
 eintn intn 0 ref 0 1
 vcal_array cal_hold cal_array 0
@@ -86,8 +86,8 @@ vref_level ref_level 0 1
 voutp outp_level outp 0
 voutn outn 0 {vdd - v_step}
 
-* the sweeps took 2,895 Newton iterations without this shunt against 1,994 with it, and it
-* moves no reading by more than 2 pA
+* the sweeps took 2,895 Newton iterations without this shunt and 1,994 with it, and it moves
+* no reading by more than 2 pA
 .option rshunt=1e12
 
 * A point started from its neighbour's solution passes the default reltol of 1e-3 with its
@@ -97,20 +97,19 @@ voutn outn 0 {vdd - v_step}
 
 .control
 * The deck is read under HSPICE compatibility, which also makes every DC sweep point a cold op.
-* ngspice sets its compatibility flags only when it reads a file, so a script that does nothing
-* is read after ngbehavior is cleared; the circuit and its mismatch draws stay as read.
+* ngspice sets its compatibility flags only when it reads a file, so an empty script is read
+* after ngbehavior is cleared. The circuit and its mismatch draws stay as they were read.
 set ngbehavior=std
 echo "*ng_script" > standard.script
 source standard.script
 
-* Three DC sweeps, whose plots are destroyed before each one, so a failed sweep can never hand
-* on a stale plot
+* the plots are destroyed before each sweep, so a failed sweep can never hand on a stale plot
 set wr_vecnames
 set wr_singlescale
 set appendwrite
 
 * each unary cell into CAL at every trim code, its neighbour into OUTP in the middle of the
-* swing, binary section and extra LSB on REF; trim code inner, cell outer
+* swing, binary section and extra LSB on REF, trim code inner and cell outer
 alter vlevel dc = 1
 destroy all
 dc vcode 0 15 1 vcal_cell 1 7 1
