@@ -43,9 +43,11 @@ vlow low_source 0 0
 rlow low_source low 1k
 vhigh high_source 0 {vdd}
 rhigh high_source high 1k
-xcmp_load cmp cmp_load vdda 0 controller_input
 
+* the core ahead of every other device, so that its bias, array and front end draw a mismatch
+* sample's values in the order of the model's DC deck
 xdut vdda 0 iref clk d7 d6 d5 d4 d3 d2 d1 d0 outp outn low low high low
 + low low low low low low low
 + high low low low high low low low high low low low high low low low high low low low high low low low high low low low
 + cmp grovedac_core
+xcmp_load cmp cmp_load vdda 0 controller_input
