@@ -65,5 +65,6 @@ tran 0.1n $STOP 0 0.25n
 set wr_singlescale
 set wr_vecnames
 wrdata agree.dat i(vloadp) i(vloadn)
+rusage time
 .endc
 .end

@@ -119,5 +119,6 @@ destroy all
 ac lin 1 10meg 10meg
 let outp_cap_pf = imag(1 / v(OUTP)) / (2 * pi * 10e6) * 1e12
 echo "outp_cap_pf = $&outp_cap_pf"
+rusage time
 .endc
 .end

@@ -56,5 +56,6 @@ if out_final > 1m
   let out_final_ma = out_final * 1e3
   print vbn_peak_pct out_peak_pct out_final_ma
 end
+rusage time
 .endc
 .end

@@ -12,5 +12,6 @@ tran 10p 240n 0 40p
 set wr_singlescale
 set wr_vecnames
 wrdata carry.dat i(vloadp) i(vloadn)
+rusage time
 .endc
 .end

@@ -12,5 +12,6 @@ tran 0.1n 450n 0 0.25n
 set wr_singlescale
 set wr_vecnames
 wrdata codes.dat i(vloadp)
+rusage time
 .endc
 .end

@@ -188,6 +188,7 @@ let skew_ps = 1e12*(spread12 + spread45 + abs(spread12 - spread45))/2
 
 print t_dec_ns
 print skew_ps
+rusage time
 .endc
 
 .end

@@ -105,6 +105,7 @@ let force_low_v = (op_force + on_force + abs(op_force - on_force))/2
 print cross_frac
 print t_ck_q_ns
 print force_low_v
+rusage time
 .endc
 
 .end

@@ -257,5 +257,6 @@ meas tran cmp_sample_neg find v(cmp) at=$&t_read_neg
 let cmp_pos = cmp_sample_pos gt vhalf
 let cmp_neg = cmp_sample_neg gt vhalf
 print v_ref_v v_diff_pos_mv v_diff_neg_mv cmp_pos cmp_neg
+rusage time
 .endc
 .end

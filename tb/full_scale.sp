@@ -60,5 +60,6 @@ let fs_ma = ($outp_high - outp_low) * 1e3
 print fs_ma
 let fs_ma = (outn_high - $outn_low) * 1e3
 print fs_ma
+rusage time
 .endc
 .end

@@ -206,5 +206,6 @@ let tail_v = v(xarray.xunary1.tail)
 let outp_v = v(outp)
 echo "least in the bias: $worst"
 print array_mv bias_mv headroom_mv sink_v tail_v outp_v
+rusage time
 .endc
 .end

@@ -57,5 +57,6 @@ if $undecided = 0 & abs(vos_mv) < 19.9
 else
   echo "a decision stayed between the rails, or the offset lies outside 20 mV"
 end
+rusage time
 .endc
 .end

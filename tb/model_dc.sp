@@ -131,5 +131,6 @@ wrdata points.dat v(refen) v(code) v(cal_cell) v(out_cell) v(level) i(vcal_array
 destroy all
 dc vlevel 1 3 1 vout_select 8 12 1
 wrdata points.dat v(refen) v(code) v(cal_cell) v(out_cell) v(level) i(vcal_array) i(vcal_mirror) i(vref) v(ref) i(voutp) v(outp)
+rusage time
 .endc
 .end

@@ -74,5 +74,6 @@ if gated_clock_max_v < low_v & valid_min_v > high_v & trim_first_min_v > high_v 
 else
   echo "the controller left its power-down state, so no current is printed"
 end
+rusage time
 .endc
 .end

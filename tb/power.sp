@@ -81,5 +81,6 @@ if rdy_min_v > 0.9 * controller_voltage & gated_clock_max_v < 0.1 * controller_v
 else
   echo "the controller left its state after RDY, so no power is printed"
 end
+rusage time
 .endc
 .end

@@ -114,5 +114,6 @@ let v_ref_v = $v_ref
 let i_ref_ua = 1e6*$i_ref
 let i_extra_ua = 1e6*$i_extra
 print v_ref_v i_ref_ua i_extra_ua err_total ref_err_pct
+rusage time
 .endc
 .end

@@ -128,5 +128,6 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 
 let trim$bit = interpolate({$run}.v(xdut.trim$bit))
 end
 wrdata search.dat sel0 sel1 sel2 sel3 sel4 sel5 sel6 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27
+rusage time
 .endc
 .end

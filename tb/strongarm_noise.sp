@@ -60,5 +60,6 @@ echo "vn_density_nv = $&vn_density_nv"
 echo "sigma_v_uv = $&sigma_v_uv"
 echo "sigma_i_na = $&sigma_i_na"
 echo "sigma_lsb = $&sigma_lsb"
+rusage time
 .endc
 .end

@@ -13,5 +13,6 @@ tran 0.1n 1.45u 0 0.25n
 set wr_singlescale
 set wr_vecnames
 wrdata tone.dat i(vloadp) i(vloadn)
+rusage time
 .endc
 .end

@@ -73,5 +73,6 @@ set wr_vecnames
 wrdata warm.dat i(vloadp) v(rdy) v(vdda)
 wrdata bias.dat v(iref) v(xdut.xcore.vbc) v(xdut.xcore.vbn)
 rusage totiter traniter tranpoints tranaccept tranrej trantime
+rusage time
 .endc
 .end
