@@ -438,9 +438,10 @@ The real-number model
 ``model/grovedac_model.sv`` holds two modules. ``grovedac_array`` is the array, the front end and the
 latch in real currents, read from a parameter file. ``grovedac_model`` runs the controller's RTL
 against it from reset to RDY, sweeps the 256 codes with the found trims and again with every trim at
-code 8, and plays 4,096 samples of a full-scale tone of 389 cycles through the loads. The latch takes
-the sign of the mirrored reference less the selected cell's current into CAL at its trim, on the
-rising edge of STROBE. Each output settles to
+code 8, and plays 4,096 samples of a full-scale tone of 389 cycles through the loads. The integrator
+adds the mirrored reference less the selected cell's current into CAL, at whatever trim the cell
+holds, from the fall of INT_RST to the rise of STROBE, and the latch takes the sign. Each output
+settles to
 
 .. math::
 
@@ -450,35 +451,78 @@ where I0 and G are the sums of the current and output conductance of the cells o
 V0, and R is 250 ohm. Between samples each output moves by the exact step response of R and its
 0.5 pF. OUTN takes each cell's OUTP reading, because the two switches of a pair are drawn alike.
 
-``tb/model_dc.sp`` takes the parameters in one ngspice call of 134 operating points on the extracted
-array, with the bias and front end as schematics and the bench reference of the transistor benches:
-each unary cell into CAL at its 16 trim codes with CAL held at the REF level, the same cell into OUTP,
-each cell's output conductance from two OUTP levels, each binary cell into OUTP at three levels, the
-REF sum, and the mirror's output over its input. A binary cell's current into REF is its OUTP
-current with OUTP held at the REF level, because REFEN steers every binary cell to REF at once. The
-extra LSB is the REF sum less the binary cells. ``.option rshunt=1e12`` cut an operating point from
-about 46 Newton iterations to 29 and moved no reading by more than 2 pA. A run costs 26 to 46 CPU
-seconds, of which the model takes 0.03 s.
+``tb/model_dc.sp`` takes the parameters from three DC sweeps of the extracted array, with the bias and
+front end as schematics and the bench reference of the transistor benches: each unary cell into CAL
+at its 16 trim codes with CAL and INTN held at the REF level and its neighbour on OUTP (trim code
+inner, cell outer), every cell alone on OUTP, and each binary cell at three OUTP levels, the last at
+the REF level. A binary cell's current into REF is its OUTP current with OUTP held at the REF level,
+because REFEN steers every binary cell to REF at once. The extra LSB is the REF sum less the binary
+cells. Each point starts from its neighbour, which needs ``reltol=1e-5`` to hold every reading within
+10 pA of a cold operating point. Under HSPICE compatibility ngspice 45 solves every DC sweep point
+cold, so the deck clears it after the netlist is read, and the circuit and its mismatch draws stay as
+read. The sweeps take about 2,000 Newton iterations where the 134 cold operating points took about
+13,800. A run of the bench costs 5.1 to 14.2 CPU seconds at every corner and sample (30 fixed-seed
+samples and the three corners, ``signoff sim`` on commit f46380b), against 68.8 on average and 128 at
+most in the CI run of 959abf3. The figures agree with the cold operating points to the printed digit.
 
-At tt without mismatch (``signoff sim``, tree of commit 819645a) the model read 0.134 LSB of INL after
-calibration and 0.110 LSB before, every cell at trim code 6 (balance 6.92), a mirror error below
-0.001 percent, a reference of 31.87 LSB and SFDR of 67.36 dBc. The search keeps the highest code at
-which a cell is still weaker than the reference, so a calibrated cell sits up to one step low, and
-without mismatch that alone gives about 0.13 LSB. The ideal codes of the 4,096-sample tone give 67.40
-dBc, so the model's SFDR is set by the 8-bit record and not by the array.
+The parameter reader fails a table in which any trim step, code k+1 less code k of a cell's CAL or
+OUTP current, lies outside 0.05 to 0.3 LSB, so two trim bits swapped in the deck stop the bench
+instead of scrambling the search. Over the 210 cells of the 30 samples the step from code 7 to 8,
+where all four bits change, has a mean of 0.134 to 0.136 LSB and a sigma of 0.035 to 0.041 LSB, and
+its least reading was 0.0510 LSB (ss, sample 5, cell 2). The floor sits 2.0 to 2.5 sigma below the
+mean there, so another draw of the array or the bias can trip it on a real cell. A floor that no
+sample reaches needs the trim's carry matched to about 0.019 LSB, four times the finger area.
 
-``tb/agree`` runs the codes sequence on the core with the extracted array and the model with every
-trim at code 8, both from the same run folder, and compares the differential output at the 32 spread
-codes over the same hold windows. At tt (tree of commit 819645a) the worst difference was 0.181 LSB
-at code 0, with full scale 1.2743 mA on transistors and 1.2753 mA in the model. The first DC deck fed
-the bias from a PMOS mirror, like ``array_dc``, and its reference sat 0.3 percent below that of the
-transistor benches. That is 0.8 LSB at full scale, so the DC deck now takes the same bench reference
-as the transistor benches.
+The search judges each trial half a step low: the trial code is held through the reset and the first
+half of the integration, and the code below it through the second half, so the kept code is the one
+nearest the reference. With the search that kept the highest code below the reference, every cell sat
+0 to 1 step low, and at tt without mismatch the calibrated INL (0.122 LSB) was barely below the raw
+INL (0.127 LSB, every trim at 8; ``signoff sim`` on commit 968223c). With the centred search every cell ends at code 7 (balance 6.78 in ``array_dc``)
+and the calibrated INL is 0.026 LSB (``signoff sim``, tt, no mismatch, commit 1c84ed2). Over the ten
+samples a corner the worst calibrated INL fell from 0.237, 0.255 and 0.269 LSB to 0.196, 0.240 and
+0.180 LSB at tt, ss and ff (``signoff sim`` on the tree of commit 217e787). The rest is the binary
+section, which the calibration does not trim: at the worst sample (ss, sample 7, code 203) bits 3 and
+4 read -0.133 and +0.171 LSB against their weights, and the unary segment starts lie within 0.074 LSB.
+The aim of 0.2 LSB at every corner and sample is therefore missed at ss by the binary section's
+matching, and stands on the pending list.
+
+The ``dynamic`` bench prints the model's SFDR with each cell's switching delay, a stretch figure
+beside the static ``sfdr``. It runs the datapath deck (schematic decoder, clock buffer and drivers)
+and the model's DC deck at its corner without mismatch, takes each cell's rising and falling delay
+from its driver crossings, and adds to each sample of the model's tone the area error of every cell
+that switches, its step times its delay from the mean. Glitch charge, clock feedthrough, the shape of
+the transition and the tail's settling are not in it. A skew of 3 to 5 ps moves the SFDR by about
+0.001 dB (67.77 dBc at tt, ``signoff sim`` on commit ea2bcd9); 100 ps on one cell in the unit test
+costs about 12 dB. Three runs cost about 38 CPU seconds.
+
+The ``agree`` bench compares the model with the core on transistors (extracted array) at the 32 spread
+codes, first with every trim at code 8 (the locked ``model_agree``) and then, in the same transient,
+with the trims that the model's own search chose (``model_agree_cal``). It runs the model first and
+writes the data, clock and trim tables of the transient from its trims. The core's clock is one pulse
+a code, each code held for two periods, and every level is averaged from 1.5 ns after the pulse's
+falling edge to 0.2 ns before the next data edge, so no window holds a clock edge. On a running clock,
+ending the window before the re-latch edge left the falling edge's feedthrough in it, uncancelled by
+the next rising edge, and read 0.033 LSB. The bench prints the full-scale difference (gain) and the
+worst difference after the endpoints are matched (residual) apart. At a mismatch sample both decks
+draw the same array, because the core now instantiates the bias, the array and the front end first
+and in the DC deck's order; ``model_agree_draws`` compares unary cell 1 at trim 8 in both (0.011 to
+0.013 LSB apart at two samples, where a cell drawn apart differs by about 0.1 LSB).
+
+The 0.181 LSB that ``model_agree`` once read (1.2743 mA of full scale on transistors against 1.2753
+mA in the model) came from the bench. The run began with the output toggled between 0 and 255, and
+VBN had not recovered from it when code 0 was held: it sat 0.653 mV below its operating point over
+that window, which is 0.18 percent on every unit at gm/ID 2.7, about 2.2 uA less on OUTN. The error
+fell along the sequence (-0.181 LSB at code 0, under 0.01 from code 41 on). The bench now rests 16
+quiet periods after two pulses at code 0, and VBN sits within about 5 uV of its DC value in every
+window. At tt the agreement then read 0.0111 LSB with the trims at 8 (gain 0.0187 LSB, residual
+0.0049 LSB) and 0.0065 LSB calibrated, and 0.0092 to 0.0104 LSB calibrated at two mismatch samples
+(``signoff sim`` on the tree of commit 0e7ad9f).
 
 The controller's bench runs around ``grovedac_array`` with the parameters of a model run at tt without
 mismatch (``tests/cases/model_tt.params``). The bench moves each cell's CAL currents so that the cell
-balances at its own target code, and expects the highest code at which the cell is still below the
-reference. The planted search fault gives 203 failed checks there.
+balances at its own target code, and expects the code nearest that target, the highest whose midpoint
+with the code below lies under the reference. The targets sit at least 0.1 step from a midpoint. The
+planted search fault gives 203 failed checks there.
 
 The binary-unit fault
 ---------------------
@@ -524,78 +568,82 @@ netgen, because the left-out unit becomes a dummy. The model bench on a patched 
 The transistor tone
 -------------------
 
-``make tone`` plays 256 samples of a full-scale tone of 25 cycles (19.53 MHz) through the core at tt
-with the extracted array and trims at mid code, and reads each sample as the mean of the differential
-output over its whole CLK period, so the switching transients stay in the record. It runs outside CI.
-On commit 5d53705 it read 59.69 dBc with an amplitude of 1.2576 mA, in 11.6 CPU minutes. For the same
-record the model at tt without mismatch (tree of commit 819645a) gives 58.59 dBc with every trim at
-code 8 and 59.36 dBc calibrated, and the ideal codes alone give 58.89 dBc. A record this short is
-limited by the 8-bit codes, so the two agree within about 1 dB and neither shows a dynamic spur above
-the rounding of the codes.
+``make tone`` plays a record of 256 samples, a full-scale tone of 25 cycles (19.53 MHz), through the
+core at tt with the extracted array and trims at mid code, and reads each sample as the mean of the
+differential output over its whole CLK period, so the switching transients stay in the record. It
+runs outside CI. On the tree of commit 0e7ad9f (rebuilt bias, centred search) it read 59.61 dBc with
+an amplitude of 1.2586 mA, in 6.9 wall minutes. For the same 256-sample record the model at tt
+without mismatch gives 58.54 dBc with every trim at code 8 and 58.92 dBc calibrated, and the ideal
+codes alone give 58.89 dBc. A record this short is limited by the 8-bit codes, so the two agree within
+about 1 dB and neither shows a dynamic spur above the rounding of the codes. The model's 4,096-sample
+record (the ``sfdr`` rows) is not limited that way.
 
 Simulation time of the startup bench
 ------------------------------------
 
-The startup bench runs the whole circuit for 6.95 us: 1,380 CLK periods, 28 decisions and the unary
-steps, on about 1,600 devices with the extracted array. The power-down and the warm wake-up moved to
-the warm bench, and a run took 22.5 wall minutes in the CI run of 959abf3, eight simulations at once.
-Before that move the bench ran for 7.8 us, and the time points of mismatch sample 1 at tt in the CI
-run of ad653d4 (23,297 points) split by phase as follows.
+The startup bench runs the whole circuit for 6.95 us: the bias wait, 28 decisions and the unary steps
+on about 1,400 devices with the extracted array, 7,327 circuit equations in all. The deck stops the
+transient on the CLK_CAL edges that end the bias wait and each cell's search, and prints ngspice's
+own counters there, so every run writes ``profile.txt`` with the time points, Newton iterations and
+CPU seconds of each window. The table below is from ``signoff sim`` at tt without mismatch on commit
+3065f26, with a few other simulations on the machine, and from the two ss samples of the same
+command at ss.
 
 .. list-table::
    :header-rows: 1
 
-   * - Phase
-     - Span (us)
-     - Time points
-     - Points a 50 ns cycle
-   * - bias wait
-     - 0.05 to 0.85
-     - 1,859
-     - 116
-   * - search, 28 decisions
-     - 0.85 to 6.45
-     - 13,964
-     - 125
-   * - RDY to the steps
-     - 6.45 to 6.75
-     - 1,299
-     - 217
-   * - steps of 32 codes, pulse clock
-     - 6.75 to 7.00
-     - 2,223
-     - 443
-   * - power-down
-     - 7.00 to 7.30
-     - 799
-     - 133
-   * - warm wake-up
-     - 7.30 to 7.80
-     - 2,843
-     - 284
+   * - Window
+     - tt points
+     - tt iterations a point
+     - tt CPU s
+     - ss sample 1 iterations a point
+     - ss sample 1 CPU s
+   * - bias wait, 0 to 1.0 us
+     - 3,186
+     - 4.74
+     - 80.8
+     - 6.85
+     - 117.4
+   * - cell 1 to cell 7 search, 0.8 us each
+     - 1,930 to 2,006
+     - 4.45 to 4.87
+     - 42.7 to 49.3
+     - 6.91 to 12.05
+     - 71.3 to 207.1
+   * - RDY and unary steps, 6.6 to 6.95 us
+     - 3,633
+     - 4.60
+     - 94.9
+     - 4.60
+     - 91.6
+   * - whole run
+     - 20,566
+     - 4.6
+     - 497.5
+     - 8.0
+     - 1,024
 
-A 1.25 us run with its ngspice statistics showed where the time goes. Device evaluation takes 73
-percent of it, and 29 percent of the time points are rejected and repeated. In the calibration the
-running CLK costs about a third of the points: with CLK held still the search took 55 points a cycle
-instead of 83, although REF_EN parks CK. CLK keeps running in the bench, because the system runs it.
-The controller's d_cosim events add the points at each CLK_CAL edge. Three changes cut the run
-without touching a tolerance: the power-down is 300 ns instead of 500, the warm wake-up window ends
-500 ns after EN, and each controller output driver is one device a side. A run alone took 11.2 CPU minutes at 18,777 points (tt, mismatch sample 1,
-before the pulse clock of the steps), and 21.5 minutes a run in the CI run of ad653d4, 40.3 in that of
-e06112e and 41.8 in that of 3c6e3a5, with eight simulations at once.
-Both are over the budget of 10, which stays on the pending list. Some runs spend far more points in
-the search than others: without mismatch at tt the four decisions of cell 4 cost about 4,000 extra
-time points, where the steps grow to about 0.18 ns and are rejected again and again, and the CI run's
-sample 1 took 125 points a cycle in the search against 89 in a run alone.
+The window that took 22 Newton iterations a point at tt in an earlier layout of the trim sources
+(cell 4, trial bit 2) is gone at tt: no window there takes more than 4.9. At ss, -40 C it comes back
+in a milder form. Every search window takes 7 to 12 iterations a point, the worst in cell 5 of sample
+1, and already the bias wait takes 8.5 from 0.3 us on, while the front end sits in reset and nothing
+but CLK_CAL moves. The cause was not isolated: a shunt of 1e12 ohm on every node, gmin of 1e-10, the
+same run without mismatch and the same run at 27 C all left 6 to 9 iterations a point after 0.3 us
+(hand runs of the deck to 1 us).
 
-That excess was traced further in a run to 4.1 us at tt without mismatch, with ``rusage`` after the
-transient. Up to 3.3 us the transient took 4.3 Newton iterations a time point. Between 3.6 and 4.2 us,
-while the trial bit 2 of cell 4 is set, it took 22, so that window is bound by the Newton loop rather
-than by the truncation error. A run with every node saved showed no node that rings there, only
-alternations of 10 to 100 uV at the static data path, thermometer and clock-hold nodes.
+ngspice's statistics over the first 0.4 us at tt say where the time goes. Device evaluation (the load)
+takes 75 percent of the analysis time, factoring 11 percent and truncation 3 percent. The same span
+with the array's schematic took 43.1 s against 48.8 s extracted, with 6,637 equations against 7,327,
+so the extraction adds about 13 percent. Removing every coupling capacitor of the extracted array
+changed the first 1.8 us by 3 percent (119.5 against 115.6 CPU s), so the crossings of the array's
+wiring are not what costs. CLK_CAL edges of 1 ns in place of 100 ps gave 5,388 points to 1.8 us
+against 5,154. The device count is the cost: the seven cells' 30 trim fingers, steering switches and
+inverters are 210 of the array's 672 devices, and every device is evaluated at every iteration.
 
-Five solver settings were then tried against the same run, each through ``signoff sim`` on commit
-4a63162 and each judged on the bench's own figures. None is kept.
+A run takes 8.3 CPU minutes at tt alone and about 17 at ss (sample 1), and 15 to 28 minutes in a CI
+run with eight simulations at once, where each run's CPU time grows with the load on the shared
+cache. The budget of 10 CPU minutes a run inside CI therefore needs fewer devices or fewer iterations
+and stays on the pending list. Earlier attempts with solver settings are below, and none is kept.
 
 .. list-table::
    :header-rows: 1
@@ -607,8 +655,7 @@ Five solver settings were then tried against the same run, each through ``signof
    * - ``bypass=1``
      - whole bench, tt, no mismatch
      - device load 22 percent less
-     - unary cells 31.79 to 32.10 LSB instead of 31.997 to 32.006, spread 0.31 instead of 0.009 LSB,
-       warm settling 282 instead of 270 ns
+     - unary cells 31.79 to 32.10 LSB instead of 31.997 to 32.006, spread 0.31 instead of 0.009 LSB
    * - ``reltol=2e-3``
      - whole bench, tt, no mismatch
      - 29 percent fewer points to 3.3 us
@@ -622,10 +669,9 @@ Five solver settings were then tried against the same run, each through ``signof
      - the same iterations, and 3 percent more points
      - not judged
 
-The frontend bench was also run at tt with trapezoidal integration in place of gear. Its figures
-agreed within 0.1 ns and 0.05 mV and its CPU time was the same, so gear stays there. The startup
-bench's time is set by its events and its 1,250 devices, and every tolerance that cuts it moves a
-figure, so its budget of 10 CPU minutes a run stays open on the pending list.
+The bench saves only the nodes that its figures read: the load current, RDY and VDDA for the cold
+start and the steps, CLK_CAL, CAL, INTN, STROBE and CMP for the decision trace, and the seven selects
+and 28 trims, which the deck resamples on a 10 ns grid.
 
 Crossings
 ---------
