@@ -219,3 +219,36 @@ The first cut of the warm bench left the drivers' output latches to the operatin
 binary latches came up the wrong way (1.159 instead of 1.275 mA). The first CLK edge then moved VBC
 by 55 mV, which was still settling 60 ns later, so the settled reference read 0.7 LSB low and the
 settling read 13 ns late. The bench sets the twelve latches to code 255 with ``.ic``.
+
+Model sweeps as costly as cold operating points
+-----------------------------------------------
+
+The first DC sweeps of the model deck took 13,781 Newton iterations, as many as the 134 operating
+points they replaced. Under HSPICE compatibility ngspice 45 solves every DC sweep point cold. The
+deck clears the compatibility after the netlist is read, and the sweeps take about 2,000. INTN had
+also been left floating with INT_RST low, which cost 100 iterations an operating point against 34
+with INTN held at the REF level.
+
+Negative binary conductance from neighbour-started points
+---------------------------------------------------------
+
+With each sweep point started from its neighbour, the default reltol of 1e-3 passed points with
+currents up to 4.4 nA off, and binary bit 3 read an output conductance of -9.06 nS at tt. The deck
+sets reltol to 1e-5, which holds every reading within 10 pA of a cold operating point.
+
+Calibrated agreement drawn apart
+--------------------------------
+
+The first calibrated agreement at two mismatch samples read 3.02 and 2.21 LSB, and unary cell 1 read
+157.60 uA in the core against 162.32 uA in the model's DC deck. The core instantiated the clock
+buffer, decoder and drivers, and the fixture a latch load, ahead of the bias and the array, so the
+core took other mismatch values. The bias, array and front end now come first in the core, in the DC
+deck's order, and the load after the core; the two decks then agree within 0.013 LSB on that cell.
+
+Controller bench targets on the new decision points
+---------------------------------------------------
+
+With the centred search a cell is judged at the midpoint of two codes, so three of the controller
+bench's targets (7.5, 5.5 and 1.5 steps), chosen halfway between codes for the old search, became
+ties, and the ideal model array of the unit tests, balanced at 7.5, gave code 8 where 7 was expected.
+The targets moved to 7.2, 5.8 and 1.2 and the ideal array to 7.2.
