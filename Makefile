@@ -9,9 +9,11 @@ RESET := $(BUILD)/ctrl/ctrl_reset.vvp
 STIMULUS := $(BUILD)/stimulus/startup.txt
 LAYOUT := $(BUILD)/layout/unary_array.gds
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-CELLS := $(BUILD)/ctrl/grovedac_ctrl_cells.sp
+KIT_CDL := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
+NETLIST := spice/grovedac_ctrl.cdl
+STATES := $(BUILD)/ctrl/grovedac_ctrl_ready.ic
 
-.PHONY: all typical startup_mismatch crossings tone noise tables stimulus cosim cells ctrl_bench ctrl_reset flow layout picture plots test check clean
+.PHONY: all typical startup_mismatch crossings tone noise tables stimulus cosim cells ctrl_bench ctrl_reset flow netlist layout picture plots test check clean
 
 all: $(VENV) tables stimulus cosim cells $(BENCH) $(RESET) layout
 
@@ -68,16 +70,13 @@ $(COSIM): $(RTL) rtl/grovedac_cosim.v
 	printf 'VL_DATA(16,control_out,11,0)\nVL_DATA(,trim_out,27,0)\n' | diff - <(grep VL_DATA $(BUILD)/cosim/grovedac_cosim_obj_dir/outputs.h)
 	printf 'VL_DATA(8,digital_in,3,0)\n' | diff - <(grep VL_DATA $(BUILD)/cosim/grovedac_cosim_obj_dir/inputs.h)
 
-cells: $(CELLS)
+cells: $(STATES)
 
-# the controller on the kit's hd cells, for the benches that count its supply current, with the
-# .ic files of its state after RDY and in power-down
-$(CELLS): $(RTL) rtl/grovedac_ctrl_cells.tcl python/grovedac/gates.py | $(VENV)
+# .ic files of the routed controller's flops, in its state after RDY and in power-down after a cold start
+$(STATES): $(NETLIST) python/grovedac/gates.py | $(VENV)
 	mkdir -p $(BUILD)/ctrl
-	yosys -q -l $(BUILD)/ctrl/yosys.log -c rtl/grovedac_ctrl_cells.tcl > /dev/null || { tail -20 $(BUILD)/ctrl/yosys.log; exit 1; }
-	cd python && $(PYTHON) -m grovedac.gates ../$(BUILD)/ctrl/grovedac_ctrl.json $(KIT_CELLS) ../$@ \
-		--ready ../$(BUILD)/ctrl/grovedac_ctrl_ready.ic --power-down ../$(BUILD)/ctrl/grovedac_ctrl_power_down.ic \
-		--prefix xdut.xctrl
+	cd python && $(PYTHON) -m grovedac.gates ../$(NETLIST) $(KIT_CDL) $(KIT_CELLS) --prefix xdut.xctrl \
+		--ready ../$(BUILD)/ctrl/grovedac_ctrl_ready.ic --power-down ../$(BUILD)/ctrl/grovedac_ctrl_power_down.ic
 
 $(BENCH): $(RTL) model/grovedac_model.sv tb/ctrl_bench.sv
 	mkdir -p $(BUILD)/ctrl
@@ -114,10 +113,17 @@ ctrl_bench: $(BENCH)
 ctrl_reset: $(RESET)
 	vvp -n $(RESET)
 
-# the controller through the stock OpenROAD flow, about five CPU minutes on one thread
+# the controller through the stock OpenROAD flow, about three CPU minutes on one thread, with its
+# netlist compared against the committed one
 flow: | $(VENV)
 	flow/run $(BUILD)/flow
-	cd python && $(PYTHON) -m grovedac.flow ../$(BUILD)/flow
+	cd python && $(PYTHON) -m grovedac.flow ../$(BUILD)/flow --netlist ../$(NETLIST)
+
+# the routed controller's netlist that the benches simulate, renewed from the RTL through the flow
+netlist: | $(VENV)
+	flow/run $(BUILD)/flow
+	cp $(BUILD)/flow/grovedac_ctrl.cdl $(NETLIST)
+	$(MAKE) -s cells
 
 # datasheet plots from the waveforms of the last sign-off run and of make tone
 plots:

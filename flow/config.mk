@@ -24,3 +24,7 @@ export PLACE_DENSITY = 0.6
 
 # per-corner slack for the flow bench
 export POST_FINAL_REPORT_TCL = $(GROVEDAC_ROOT)/flow/final_slack.tcl
+
+# The smallest clock buffers, because CLK_CAL keeps running in power-down. With the default clkbuf_16
+# the free clock's nine buffers drew 21.9 uA there at ff, 85 C, and eleven clkbuf_2 5.3 uA.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1

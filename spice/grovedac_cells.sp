@@ -12,7 +12,11 @@ xrestore_en en_b VSSD VSSD VDDD VDDD en_d sky130_fd_sc_hd__inv_1
 xrestore_rst_n rst_n_b VSSD VSSD VDDD VDDD rst_n_d sky130_fd_sc_hd__inv_1
 xrestore_clk_cal clk_cal_b VSSD VSSD VDDD VDDD clk_cal_d sky130_fd_sc_hd__inv_1
 
-xctrl clk_cal_d rst_n_d en_d cmp_d pd_d refen_d intrst_d strobe_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d trim27_d trim26_d trim25_d trim24_d trim23_d trim22_d trim21_d trim20_d trim19_d trim18_d trim17_d trim16_d trim15_d trim14_d trim13_d trim12_d trim11_d trim10_d trim9_d trim8_d trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d rdy_d VDDD VSSD grovedac_ctrl
+* the routed controller's pins in the order that write_cdl gives them, sorted as text
+xctrl clk_cal_d cmp_d en_d intrst_d pd_d rdy_d refen_d rst_n_d sel0_d sel1_d sel2_d sel3_d sel4_d
++ sel5_d sel6_d strobe_d trim0_d trim10_d trim11_d trim12_d trim13_d trim14_d trim15_d trim16_d
++ trim17_d trim18_d trim19_d trim1_d trim20_d trim21_d trim22_d trim23_d trim24_d trim25_d trim26_d
++ trim27_d trim2_d trim3_d trim4_d trim5_d trim6_d trim7_d trim8_d trim9_d VSSD VDDD grovedac_ctrl
 
 * controller outputs, an hd inverter where the bridge was and then the driver of grovedac.sp
 xinvert_rdy rdy_d VSSD VSSD VDDD VDDD rdy_b sky130_fd_sc_hd__inv_1
@@ -99,4 +103,4 @@ xoutput_trim0 trim0_b TRIM0 VDDD VSSD controller_output
 .ends grovedac_cells
 
 .include controller_interface.sp
-.include $ROOT/build/ctrl/grovedac_ctrl_cells.sp
+.include grovedac_ctrl.cdl

@@ -1,65 +1,98 @@
+import re
+from pathlib import Path
+
 import pytest
 
-from grovedac.gates import POWER_DOWN, READY, convert, kit_ports, state_conditions
+from grovedac.gates import (POWER_DOWN, READY, NetlistError, check_cells, find_flops, main, read_netlist,
+                            state_conditions, subcircuits)
 
-
-def design(cells, ports=None):
-    ports = ports or {"clk": {"direction": "input", "bits": [2]}, "trim": {"direction": "output", "bits": [3, 4]}}
-    netnames = {"clk": {"bits": [2]}, "trim": {"bits": [3, 4]}, "$auto$x": {"bits": [5], "hide_name": 1}}
-    return {"modules": {"top": {"ports": ports, "netnames": netnames, "cells": cells}}}
-
-
-def flop(q):
-    return {"type": "sky130_fd_sc_hd__dfrtp_1", "connections": {"CLK": [2], "D": [5], "RESET_B": [2], "Q": [q]}}
-
-
-def inverter(a, y):
-    return {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [a], "Y": [y]}}
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+STATE = {"trim": 0b10, "valid": 1}
 
 
 @pytest.fixture
-def ports_of(request):
-    return kit_ports(request.path.parent / "cases" / "gates_kit.spice")
+def instances():
+    return read_netlist(CASES / "gates_routed.cdl", "top")[1]
 
 
-def test_cells_follow_kit_port_order(ports_of):
-    lines, flops = convert(design({"a": inverter(3, 5), "b": flop(4)}), ports_of, "top")
-    assert lines[0] == ".subckt top clk trim1 trim0 VDDD VSSD"
-    assert lines[1] == "x1 trim0 VSSD VSSD VDDD VDDD n5 sky130_fd_sc_hd__inv_1"
-    assert lines[2] == "xtrim1 clk n5 clk VSSD VSSD VDDD VDDD trim1 sky130_fd_sc_hd__dfrtp_1"
-    assert lines[-1] == ".ends top"
-    assert flops == [("xtrim1", "sky130_fd_sc_hd__dfrtp_1", "trim", 1)]
+def kit():
+    return subcircuits(CASES / "gates_kit.cdl"), subcircuits(CASES / "gates_kit.spice")
 
 
-def test_ready_state_sets_slave_latch(ports_of):
-    _, flops = convert(design({"b": flop(3)}), ports_of, "top")
-    assert state_conditions(flops, "xdut.xctrl") == [
-        ".ic v(xdut.xctrl.xtrim0.a_1108_47#)=0 v(xdut.xctrl.xtrim0.a_1283_21#)={vddd}"]
+def test_reads_continued_lines(instances):
+    ports, _ = read_netlist(CASES / "gates_routed.cdl", "top")
+    assert ports == ["clk", "en", "trim[0]", "trim[1]", "VSS", "VDD"]
+    assert len(instances) == 7
+    assert instances[0] == ("Xgate.integrated_gate", ["clk", "en", "VSS", "VSS", "VDD", "VDD", "clk_gated"],
+                            "sky130_fd_sc_hd__dlclkp_1")
+    assert subcircuits(CASES / "gates_kit.cdl")["sky130_fd_sc_hd__dlclkp_1"][-2:] == ["VPWR", "GCLK"]
 
 
-def test_power_down_state_holds_every_trim_high(ports_of):
-    _, flops = convert(design({"b": flop(3), "c": flop(4)}), ports_of, "top")
-    assert state_conditions(flops, "xdut.xctrl", POWER_DOWN) == [
-        ".ic v(xdut.xctrl.xtrim0.a_1108_47#)={vddd} v(xdut.xctrl.xtrim0.a_1283_21#)=0",
-        ".ic v(xdut.xctrl.xtrim1.a_1108_47#)={vddd} v(xdut.xctrl.xtrim1.a_1283_21#)=0"]
-    assert POWER_DOWN["trim"] == 2**28 - 1
-    assert POWER_DOWN["valid"] == 1 and POWER_DOWN["state"] == 0 and POWER_DOWN["en_sync"] == 0
+def test_flops_named_by_register_and_bit(instances):
+    check_cells(instances, *kit())
+    assert find_flops(instances) == [
+        (r"Xtrim\[0\]$_DFFE_PN0P_", "sky130_fd_sc_hd__dfrtp_1", "trim", 0),
+        (r"Xtrim\[1\]$_DFFE_PN0P_", "sky130_fd_sc_hd__dfrtp_1", "trim", 1),
+        ("Xvalid$_DFF_PN1_", "sky130_fd_sc_hd__dfstp_1", "valid", 0)]
+
+
+def test_state_sets_slave_latch(instances):
+    lines = state_conditions(find_flops(instances), "xdut.xctrl", STATE)
+    assert lines == [
+        r".ic v(xdut.xctrl.Xtrim\[0\]$_DFFE_PN0P_.a_1108_47#)=0 v(xdut.xctrl.Xtrim\[0\]$_DFFE_PN0P_.a_1283_21#)={vddd}",
+        r".ic v(xdut.xctrl.Xtrim\[1\]$_DFFE_PN0P_.a_1108_47#)={vddd} v(xdut.xctrl.Xtrim\[1\]$_DFFE_PN0P_.a_1283_21#)=0",
+        ".ic v(xdut.xctrl.Xvalid$_DFF_PN1_.a_1032_413#)={vddd} v(xdut.xctrl.Xvalid$_DFF_PN1_.a_1182_261#)=0"]
+
+
+def test_missing_register_or_bit_fails(instances):
+    flops = find_flops(instances)
+    with pytest.raises(NetlistError, match="no flop of register count"):
+        state_conditions(flops, "x", {**STATE, "count": 3})
+    with pytest.raises(NetlistError, match="misses bits"):
+        state_conditions(flops[1:], "x", STATE)
+    with pytest.raises(NetlistError, match="too few"):
+        state_conditions(flops, "x", {"trim": 4, "valid": 1})
+    with pytest.raises(NetlistError, match="no level given for register valid"):
+        state_conditions(flops, "x", {"trim": 1})
+
+
+def test_unknown_flop_or_cell_fails(instances):
+    name, nodes, _ = instances[1]
+    with pytest.raises(NetlistError, match="no storage nodes"):
+        find_flops([(name, nodes[:2] + nodes[3:], "sky130_fd_sc_hd__dfxtp_1")])
+    with pytest.raises(NetlistError, match="no register name"):
+        find_flops([("X_123_", nodes, "sky130_fd_sc_hd__dfrtp_1")])
+    with pytest.raises(NetlistError, match="not a subcircuit"):
+        check_cells([("X1", ["a", "y"], "sky130_fd_sc_hd__nand2_1")], *kit())
+    with pytest.raises(NetlistError, match="2 nodes"):
+        check_cells([("X1", ["a", "y"], "sky130_fd_sc_hd__inv_1")], *kit())
+    cdl, spice = kit()
+    cdl["sky130_fd_sc_hd__inv_1"] = ["Y", "VGND", "VNB", "VPB", "VPWR", "A"]
+    with pytest.raises(NetlistError, match="different orders"):
+        check_cells(instances, cdl, spice)
+
+
+def test_states_of_the_benches_hold_the_same_registers():
     assert POWER_DOWN.keys() == READY.keys()
+    assert POWER_DOWN["trim"] == 2**28 - 1 and READY["trim"] == 0x8888888
+    assert POWER_DOWN["valid"] == 1 and POWER_DOWN["state"] == 0 and POWER_DOWN["en_sync"] == 0
 
 
-def test_register_without_level_fails(ports_of):
-    _, flops = convert(design({"b": flop(3)}), ports_of, "top")
-    with pytest.raises(ValueError, match="no level given for register trim"):
-        state_conditions(flops, "xdut.xctrl", {"valid": 1})
+def test_garbled_netlist_fails(tmp_path):
+    garbled = tmp_path / "routed.cdl"
+    garbled.write_text((CASES / "gates_routed.cdl").read_text().replace(".ENDS top", ""))
+    arguments = [str(CASES / "gates_kit.cdl"), str(CASES / "gates_kit.spice"), "--top", "top"]
+    assert main([str(garbled)] + arguments) == 1
+    assert main([str(tmp_path / "absent.cdl")] + arguments) == 1
 
 
-def test_unknown_cell_fails(ports_of):
-    with pytest.raises(ValueError, match="not a subcircuit"):
-        convert(design({"a": {"type": "sky130_fd_sc_hd__nand2_1", "connections": {}}}), ports_of, "top")
-
-
-def test_constant_or_shared_port_fails(ports_of):
-    with pytest.raises(ValueError, match="constant"):
-        convert(design({}, {"q": {"bits": ["0"]}}), ports_of, "top")
-    with pytest.raises(ValueError, match="shares a net"):
-        convert(design({}, {"a": {"bits": [3]}, "b": {"bits": [3]}}), ports_of, "top")
+def test_committed_netlist_matches_the_macro():
+    """spice/grovedac_cells.sp connects the routed controller by position, so its pins must follow the netlist's."""
+    ports, instances = read_netlist(ROOT / "spice" / "grovedac_ctrl.cdl", "grovedac_ctrl")
+    text = (ROOT / "spice" / "grovedac_cells.sp").read_text().replace("\n+", " ")
+    nodes = re.search(r"(?m)^xctrl\s+(.*)\sgrovedac_ctrl$", text)[1].split()
+    renamed = {"VSS": "VSSD", "VDD": "VDDD", "int_rst": "intrst_d", "ref_en": "refen_d"}
+    names = [renamed.get(port) or re.sub(r"\[(\d+)\]", r"\1", port) + "_d" for port in ports]
+    assert nodes == names
+    assert len(find_flops(instances)) == 60

@@ -1,6 +1,7 @@
 """Figures of the controller's OpenROAD run, read from the reports that the flow leaves."""
 
 import argparse
+import difflib
 import json
 import math
 import re
@@ -80,7 +81,20 @@ def read_violations(logs, reports):
     return int(errors + antennas)
 
 
-def read_figures(work):
+def netlist_differences(fresh, committed, top="grovedac_ctrl"):
+    """Lines in which the netlist of this run differs from the committed one, added and removed alike."""
+    lines = {}
+    for role, path in (("fresh", fresh), ("committed", committed)):
+        text = read_text(path)
+        if not re.search(rf"(?im)^\.subckt\s+{top}\s", text):
+            raise FlowReportError(f"{path}: the {role} netlist holds no subcircuit {top}")
+        lines[role] = text.splitlines()
+    matcher = difflib.SequenceMatcher(None, lines["committed"], lines["fresh"], autojunk=False)
+    return sum(max(last - first, end - start) for tag, first, last, start, end in matcher.get_opcodes()
+               if tag != "equal")
+
+
+def read_figures(work, netlist=None):
     work = Path(work)
     reports = work / "reports" / STAGE
     logs = work / "logs" / STAGE
@@ -89,15 +103,18 @@ def read_figures(work):
     final = logs / "6_report.json"
     figures["cells"] = int(read_metric(final, "finish__design__instance__count__stdcell"))
     figures["die_area_um2"] = read_metric(final, "finish__design__die__area")
+    if netlist is not None:
+        figures["netlist_differences"] = netlist_differences(work / "grovedac_ctrl.cdl", netlist)
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the controller's flow run")
     parser.add_argument("work", type=Path, help="WORK_HOME of the run")
+    parser.add_argument("--netlist", type=Path, help="committed netlist to compare with the run's own")
     args = parser.parse_args(argv)
     try:
-        figures = read_figures(args.work)
+        figures = read_figures(args.work, args.netlist)
     except FlowReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

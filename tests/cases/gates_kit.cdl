@@ -1,0 +1,16 @@
+* the same cells in the pin order of the kit's CDL
+.SUBCKT sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+.ENDS
+.SUBCKT sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
+.ENDS
+.SUBCKT sky130_fd_sc_hd__dfstp_1 CLK D SET_B VGND VNB VPB VPWR Q
+.ENDS
+.SUBCKT sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q
+.ENDS
+.SUBCKT sky130_fd_sc_hd__dlclkp_1 CLK GATE VGND VNB VPB
++ VPWR GCLK
+.ENDS
+.SUBCKT sky130_fd_sc_hd__fill_1 VGND VNB VPB VPWR
+.ENDS
+.SUBCKT sky130_fd_sc_hd__tapvpwrvgnd_1 VGND VPWR
+.ENDS
