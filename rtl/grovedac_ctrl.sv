@@ -79,7 +79,6 @@ module grovedac_ctrl #(
   logic valid_next;
   logic rdy_next;
   logic [CELLS*BITS-1:0] trim_next;
-  logic [BITS-1:0] trial;
 
   always_comb begin
     state_next = state;
@@ -90,7 +89,6 @@ module grovedac_ctrl #(
     valid_next = valid;
     rdy_next = rdy_q;
     trim_next = trim;
-    trial = '0;
 
     if (!en_sync) begin
       state_next = OFF;
@@ -122,20 +120,25 @@ module grovedac_ctrl #(
         SEARCH: begin
           phase_next = phase + 2'd1;
 
-          // the second half of the integration runs one code below the trial, so the trial
-          // is judged half a step low and the kept code ends nearest the reference
-          if (phase == 2'd1) trim_next[int'(cell_index)*BITS+:BITS] = trim[int'(cell_index)*BITS+:BITS] - 1'b1;
+          // the second half of the integration runs one code below the trial, so the trial is judged
+          // half a step low and the kept code ends nearest the reference; below a trial code the trial
+          // bit clears and the bits under it set
+          for (int index = 0; index < CELLS; index++) begin
+            for (int position = 0; position < BITS; position++) begin
+              if (index == int'(cell_index) && position <= int'(bit_index)) begin
+                if (phase == 2'd1) trim_next[index*BITS+position] = position != int'(bit_index);
+
+                // cmp high: the cell is still weaker than the reference, so the trial bit stays,
+                // and the next trial bit sets
+                if (phase == 2'd3)
+                  trim_next[index*BITS+position] = position == int'(bit_index) ? cmp : position == int'(bit_index) - 1;
+              end
+            end
+          end
 
           if (phase == 2'd3) begin
-            trial = trim[int'(cell_index)*BITS+:BITS] + 1'b1;
-
-            // cmp high: the cell is still weaker than the reference, so the trial bit stays
-            if (!cmp) trial[bit_index] = 1'b0;
-            trim_next[int'(cell_index)*BITS+:BITS] = trial;
-
             if (bit_index != 0) begin
               bit_next = bit_index - 2'd1;
-              trim_next[int'(cell_index)*BITS+int'(bit_index)-1] = 1'b1;
             end else if (cell_index != 3'(CELLS - 1)) begin
               cell_index_next = cell_index + 3'd1;
               bit_next = 2'(BITS - 1);
