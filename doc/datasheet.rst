@@ -11,7 +11,7 @@ and a StrongARM latch. The trim codes survive power-down, so a warm wake-up only
 
 The current-source array is drawn and extracted. Every other analog block is simulated on its
 schematic with junction areas and estimated wire loads, and the controller either through d_cosim or
-from the kit's standard-cell netlists. Static linearity over all codes and mismatch, and SFDR, come
+as the routed netlist that the flow times. Static linearity over all codes and mismatch, and the static SFDR, come
 from a real-number model fed with DC operating points of the extracted array at the same corner and
 sample.
 
@@ -111,14 +111,19 @@ specified at one corner only.
 
 .. include:: characteristics.rst
 
-SFDR from the model is limited by the 8-bit codes of the record itself: the ideal codes of the
-4,096-sample tone give 67.4 dBc. A shorter record of 256 samples (25 cycles, 19.53 MHz) was played
-through the core on transistors at tt with the extracted array and trims at mid code by ``make tone``,
-outside CI. On commit 5d53705 it gave 59.7 dBc, against 58.6 dBc from the model for the same record
-and trims (tree of commit 819645a) and 58.9 dBc from the ideal codes.
+The SFDR rows are a static SFDR: the model takes the settled value of each sample, so they hold the
+array's and the calibration's static errors only. The dynamic row adds each cell's rising and falling
+switching delay from the datapath deck at the same corner, as an area error on every step. Glitch
+charge, clock feedthrough and the shape of each transition are in neither. The static SFDR is limited
+by the 8-bit codes of the record itself: the ideal codes of the 4,096-sample tone give 67.4 dBc. A
+record of 256 samples (25 cycles, 19.53 MHz) was played through the core on transistors at tt with
+the extracted array and trims at mid code by ``make tone``, outside CI, which keeps the switching
+transients in each sample. On the tree of commit 0e7ad9f it gave 59.6 dBc over those 256 samples,
+against 58.5 dBc from the model for the same record with every trim at code 8, 58.9 dBc calibrated,
+and 58.9 dBc from the ideal codes.
 
-The power-down current and the power include the controller, simulated from the kit's standard-cell
-netlists. The kit's cell netlists carry no junction areas, so the controller's junction leakage is
+The power-down current and the power include the controller, simulated as its routed netlist with
+the clock tree that the flow built. The kit's cell netlists carry no junction areas, so the controller's junction leakage is
 not in those figures. No block holds a feedback amplifier or a self-biased loop, so no stability or
 start-up figure applies. ngspice has no periodic noise analysis, so the comparator's noise is an
 estimate from ``.noise`` (``make noise``, outside CI): the white input-referred density of the
