@@ -373,27 +373,35 @@ trace allows and below the latch's offset (2.8 to 4.2 mV).
 The controller on standard cells
 --------------------------------
 
-``make cells`` synthesises the RTL in yosys onto sky130_fd_sc_hd at tt (``rtl/grovedac_ctrl_cells.tcl``)
-and ``python/grovedac/gates.py`` writes the gate-level netlist as a SPICE subcircuit that calls the
-kit's own cell subcircuits. Synthesis gives 285 cells, 56 dfrtp_1 and 4 dfstp_1 among them. The clock
-gate's latch maps to dlxtn_1 and its AND to and2_0. A clkbuf_8 drives each clock net, the gated and
-the free one, as a clock tree would. Without the buffer the and2_0 took 2.5 ns to reach the fifty
-flops behind the gate, and in the warm bench with mismatch some of them took the next state on the
-same edge (see the design failures). A clkbuf_1 on the free clock, which keeps toggling in
-power-down, read 1.84 uA in pdown at ff against 2.65 uA with the clkbuf_8 (``signoff sim`` on the tree
-of commit 7c59c05), but RDY then never rose in three of four warm runs at tt, so both nets keep the
-clkbuf_8. ``spice/grovedac_cells.sp`` is the macro with this
-controller in place of d_cosim, with the same interface inverters, and each bridge replaced by one
-inv_1.
+The benches that hold the controller on transistors (``warm``, ``power`` and ``pdown``) simulate the
+routed netlist that the flow times. ``flow/run`` ends with OpenROAD's ``write_cdl`` on the final
+database, in the pin order of the kit's CDL of sky130_fd_sc_hd, and the netlist is committed as
+``spice/grovedac_ctrl.cdl`` (``make netlist`` renews it from the RTL and rewrites the ``.ic`` files).
+The flow was run four times from different folders and the netlists were identical byte for byte, so
+the ``flow`` bench compares the netlist of its own run with the committed one and the row
+``flow_netlist`` fails on any difference. ``make cells`` checks every cell against the kit's CDL and
+SPICE, finds each flop's register and bit from its instance name, and writes the ``.ic`` files of
+the states after RDY and in power-down; an unknown or missing flop stops the build. The clock gate is
+the dlclkp_1 that the flow timed, and the clock tree is the flow's own. The routed netlist of the
+centred-search RTL holds 1,064 instances, 60 of them flops, with taps and fill cells and no decap.
+``spice/grovedac_cells.sp`` is the macro with this controller in place of d_cosim, with the same
+interface inverters, and each bridge replaced by one inv_1.
+
+CLK_CAL keeps running in power-down, so every buffer of the free clock's branch toggles at 20 MHz.
+The flow's default clock tree put nine clkbuf_16 on that branch and pdown read 21.96 uA; with
+``CTS_BUF_LIST`` set to clkbuf_2 it read 5.42 uA and with clkbuf_1, the committed setting, 5.17 uA
+(``signoff sim`` on the netlist of commit 36de44e), against 2.65 uA on the netlist that yosys wrote
+before with one clkbuf_8 on each clock net. The clock tree still adds delay buffers to the free branch
+to match the gated tree's insertion delay, and ``-delay_buffer_derate 0`` did not remove them.
+``pd_current`` therefore misses its 5 uA by 0.17 uA and stands on the pending list.
 
 ``pdown`` simulates that macro at ff, 85 C with CLK at 200 MHz, CLK_CAL running and the reference
 off. Every flop starts from ``.ic`` in its power-down state after a cold start (state OFF, codes
 valid, every trim at 1111, the leakiest, the EN synchronisers low, the EN-low flag high and the
 clock gated), from ``build/ctrl/grovedac_ctrl_power_down.ic``. The deck prints the current only if
 the gated clock stays low and the codes-valid flop and the first and last trim outputs stay high
-through the run. In the CI run named in the README it read 2.654 uA, 0.101 uA from VDDA and
-2.553 uA from VDDD, where the free clock's buffer and the EN synchronisers toggle at 20 MHz. The kit's cell netlists carry no junction areas, so the controller's
-junction leakage is not in the VDDD part.
+through the run. The kit's SPICE and CDL of sky130_fd_sc_hd carry no junction areas for any cell
+that the controller uses, so the controller's junction leakage is not in the VDDD part.
 
 ``power`` plays the tone on the same macro. A cold start would add 6.6 us of simulation, so the
 operating point starts every flop in its state after RDY, trims at mid code, through ``.ic`` on the
