@@ -10,6 +10,10 @@ grovedac startup: cold start and unary steps
 .include ../spice/strongarm.sp
 .param vdd=1.8 vddd=1.8
 
+* More gmin and source steps find the operating point at ff mismatch sample 2, where the default
+* steps failed and the transient operating point ran for over 25 CPU minutes without an end.
+.option gminsteps=100 srcsteps=100 itl1=500
+
 * supplies
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
