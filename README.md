@@ -31,6 +31,13 @@ RTL and gives the static linearity over all 256 codes and the static SFDR.
 
 ## Results
 
+The table below still holds the figures of the CI run of 959abf3. Main has changed since then (centred
+search, model sweeps, agreement with the calibration, the dynamic bench, and the routed controller
+netlist), and the CI run of 225d3e7 failed: a startup run at ss sample 2 hit its 60-minute time-out in
+the transient operating point, the warm bench's RDY never rose at ss sample 2 on the routed
+controller, and the three planted faults errored. The table has not been renewed from a run of the
+current tree.
+
 All figures are from one run of `.ci/run` on a clean clone of commit 959abf3 (2026-12-23), with the
 unary array extracted from its layout (C only), every other block on the schematic with junction
 areas and estimated wire loads, and the controller through d_cosim in the startup bench and on the
