@@ -252,3 +252,28 @@ With the centred search a cell is judged at the midpoint of two codes, so three 
 bench's targets (7.5, 5.5 and 1.5 steps), chosen halfway between codes for the old search, became
 ties, and the ideal model array of the unit tests, balanced at 7.5, gave code 8 where 7 was expected.
 The targets moved to 7.2, 5.8 and 1.2 and the ideal array to 7.2.
+
+Startup deck started at full supply
+-----------------------------------
+
+The startup deck started with both supplies at 1.8 V, and ngspice found no operating point for the
+whole macro at any corner: the StrongARM, its SR latch, the driver latches and the bias each have more
+than one state there. ngspice then fell back to its transient operating point, which converged at
+most samples but ran past signoff's 60-minute time-out at ff mismatch sample 2 in one CI run, and at
+ss sample 2 in the next after more gmin and source steps were added. The deck now ramps VDDA, VDDD and
+the reference supply from 0 over the first 10 ns, with RST_N low until 20 ns and EN low until 51 ns,
+so the operating point is the unpowered circuit. The solver options are gone. ``signoff sim`` of the
+startup bench at the six samples of CI (two at each corner) then met every startup row, and the
+runs became cheaper: 6.1 to 6.2 CPU minutes of solver time at tt, 8.3 to 8.9 at ss (about 17 at ss
+sample 1 before) and 9.3 at ff, with 3.9 to 6.5 Newton iterations a point in every window, where the
+search windows at ss had taken 7 to 12.
+
+Free clock buffered for insertion delay
+---------------------------------------
+
+CLK_CAL keeps running in power-down, so every buffer on the free clock draws current there. The flow's
+default clock tree put nine clkbuf_16 on it (21.96 uA from VDDD at ff, 85 C); clkbuf_2 only gave
+eleven buffers and 5.42 uA, clkbuf_1 fourteen and 5.17 uA, over the 5 uA of ``pd_current``. CTS kept
+five to nine delay buffers on the free clock to balance its insertion delay against the gated tree.
+The flow now runs CTS without insertion-delay balancing and without dummy loads, and leaves the skew
+to its hold repair: 2.29 uA at ff, 85 C, with both hold slacks positive.

@@ -28,3 +28,9 @@ export POST_FINAL_REPORT_TCL = $(GROVEDAC_ROOT)/flow/final_slack.tcl
 # The smallest clock buffers, because CLK_CAL keeps running in power-down. With the default clkbuf_16
 # the free clock's nine buffers drew 21.9 uA there at ff, 85 C, and eleven clkbuf_2 5.3 uA.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1
+# CTS_ARGS replaces the stock argument list, so it restates the stock flags and the buffer list. With
+# insertion delay balancing CTS still kept five to nine delay buffers on the free clock to match it
+# against the gated tree, and 5.07 uA of VDDD at ff, 85 C; without it and without dummy loads the
+# free clock keeps its drivers only, and the skew is left to the hold repair that follows.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_1 \
+	-no_insertion_delay -dont_use_dummy_load

@@ -10,18 +10,18 @@ grovedac startup: cold start and unary steps
 .include ../spice/strongarm.sp
 .param vdd=1.8 vddd=1.8
 
-* More gmin and source steps find the operating point at ff mismatch sample 2, where the default
-* steps failed and the transient operating point ran for over 25 CPU minutes without an end.
-.option gminsteps=100 srcsteps=100 itl1=500
-
-* supplies
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
+* supplies, ramped from 0 over the first 10 ns: the operating point at time 0 is then the circuit
+* unpowered, which has one solution, and the latches and the bias take their state in the ramp, with
+* RST_N low, 10 ns before reset ends and 41 ns before EN. Started at full supply, the operating point
+* failed at every corner and left ngspice's transient operating point, which ran for over 60 minutes
+* at some mismatch samples.
+vvdda vdda 0 pwl(0 0 10n {vdd})
+vvddd vddd 0 pwl(0 0 10n {vddd})
 
 * 10 uA reference, on with EN
 ireference reference_supply iref pwl(0 0 51n 0 61n 10u)
 rreference reference_supply iref 20meg
-vreference_supply reference_supply 0 {vdd}
+vreference_supply reference_supply 0 pwl(0 0 10n {vdd})
 creference iref 0 1p
 
 * 200 MHz sample clock and the 20 MHz controller clock
