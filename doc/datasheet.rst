@@ -118,7 +118,8 @@ charge, clock feedthrough and the shape of each transition are in neither. The s
 by the 8-bit codes of the record itself: the ideal codes of the 4,096-sample tone give 67.4 dBc. A
 record of 256 samples (25 cycles, 19.53 MHz) was played through the core on transistors at tt with
 the extracted array and trims at mid code by ``make tone``, outside CI, which keeps the switching
-transients in each sample. On the tree of commit 0e7ad9f it gave 59.6 dBc over those 256 samples,
+transients in each sample. On the tree of commit b9c212f it gave 59.6 dBc over those 256 samples (the
+same as on commit 0e7ad9f),
 against 58.5 dBc from the model for the same record with every trim at code 8, 58.9 dBc calibrated,
 and 58.9 dBc from the ideal codes.
 
@@ -191,8 +192,7 @@ Curves
 ------
 
 The plots are made by ``make plots`` from the waveforms of the CI run named in the characteristics
-table and from ``make tone``, except the spectrum, which is from the CI run of commit 3c6e3a5 and
-``make tone`` on commit 5d53705, before the bias was rebuilt.
+table and from ``make tone`` on the tree of commit b9c212f.
 
 INL before and after calibration, from the model at tt (mismatch sample 1):
 

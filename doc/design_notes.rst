@@ -391,9 +391,18 @@ CLK_CAL keeps running in power-down, so every buffer of the free clock's branch 
 The flow's default clock tree put nine clkbuf_16 on that branch and pdown read 21.96 uA; with
 ``CTS_BUF_LIST`` set to clkbuf_2 it read 5.42 uA and with clkbuf_1, the committed setting, 5.17 uA
 (``signoff sim`` on the netlist of commit 36de44e), against 2.65 uA on the netlist that yosys wrote
-before with one clkbuf_8 on each clock net. The clock tree still adds delay buffers to the free branch
-to match the gated tree's insertion delay, and ``-delay_buffer_derate 0`` did not remove them.
-``pd_current`` therefore misses its 5 uA by 0.17 uA and stands on the pending list.
+before with one clkbuf_8 on each clock net. That clock tree still added five to nine delay buffers to
+the free branch to match the gated tree's insertion delay, and ``-delay_buffer_derate 0`` did not
+remove them.
+CTS now runs without insertion-delay balancing and without dummy loads (``CTS_ARGS`` in
+``flow/config.mk``, which restates the stock flags and the buffer list), so the free clock keeps its
+three clkbuf_1 drivers, the gated tree a clkbuf_1 root and four leaves, and the hold repair that
+follows takes the skew between them with 17 dlygate4sd3_1 on data paths (10 before), which do not
+toggle in power-down. On that netlist (1,049 instances, 60 flops, 462 cells with devices) pdown read 2.29 uA at
+ff, 85 C, 2.19 uA of it from VDDD (``signoff sim`` on the tree of commit b9c212f). The flow's slack stayed positive (hold 0.598 and 0.113 ns, slow and fast). On the netlist
+with delay buffers on the free clock, the warm bench's RDY never rose at ss sample 2 in the CI run of
+225d3e7; on the new netlist both ss samples and both samples at ss, 85 C, 1.71 V rose at 350.5 to
+350.6 ns (``signoff sim``, same tree). The old failure was not traced further.
 
 ``pdown`` simulates that macro at ff, 85 C with CLK at 200 MHz, CLK_CAL running and the reference
 off. Every flop starts from ``.ic`` in its power-down state after a cold start (state OFF, codes
@@ -470,8 +479,8 @@ cells. Each point starts from its neighbour, which needs ``reltol=1e-5`` to hold
 cold, so the deck clears it after the netlist is read, and the circuit and its mismatch draws stay as
 read. The sweeps take about 2,000 Newton iterations where the 134 cold operating points took about
 13,800. A run of the bench costs 5.1 to 14.2 CPU seconds at every corner and sample (30 fixed-seed
-samples and the three corners, ``signoff sim`` on commit f46380b), against 68.8 on average and 128 at
-most in the CI run of 959abf3. The figures agree with the cold operating points to the printed digit.
+samples and the three corners, ``signoff sim`` on commit f46380b), and 5.7 to 13.9 in the CI run of
+b9c212f, against 68.8 on average and 128 at most in the CI run of 959abf3. The figures agree with the cold operating points to the printed digit.
 
 The parameter reader fails a table in which any trim step, code k+1 less code k of a cell's CAL or
 OUTP current, lies outside 0.05 to 0.3 LSB, so two trim bits swapped in the deck stop the bench
@@ -488,7 +497,8 @@ nearest the reference. With the search that kept the highest code below the refe
 INL (0.127 LSB, every trim at 8; ``signoff sim`` on commit 968223c). With the centred search every cell ends at code 7 (balance 6.78 in ``array_dc``)
 and the calibrated INL is 0.026 LSB (``signoff sim``, tt, no mismatch, commit 1c84ed2). Over the ten
 samples a corner the worst calibrated INL fell from 0.237, 0.255 and 0.269 LSB to 0.196, 0.240 and
-0.180 LSB at tt, ss and ff (``signoff sim`` on the tree of commit 217e787). The rest is the binary
+0.180 LSB at tt, ss and ff (``signoff sim`` on the tree of commit 217e787, and the same in the CI run
+of b9c212f). The rest is the binary
 section, which the calibration does not trim: at the worst sample (ss, sample 7, code 203) bits 3 and
 4 read -0.133 and +0.171 LSB against their weights, and the unary segment starts lie within 0.074 LSB.
 The aim of 0.2 LSB at every corner and sample is therefore missed at ss by the binary section's
@@ -580,7 +590,8 @@ The transistor tone
 core at tt with the extracted array and trims at mid code, and reads each sample as the mean of the
 differential output over its whole CLK period, so the switching transients stay in the record. It
 runs outside CI. On the tree of commit 0e7ad9f (rebuilt bias, centred search) it read 59.61 dBc with
-an amplitude of 1.2586 mA, in 6.9 wall minutes. For the same 256-sample record the model at tt
+an amplitude of 1.2586 mA, in 6.9 wall minutes, and the same on the tree of commit b9c212f (313.8 CPU
+seconds). For the same 256-sample record the model at tt
 without mismatch gives 58.54 dBc with every trim at code 8 and 58.92 dBc calibrated, and the ideal
 codes alone give 58.89 dBc. A record this short is limited by the 8-bit codes, so the two agree within
 about 1 dB and neither shows a dynamic spur above the rounding of the codes. The model's 4,096-sample
@@ -648,10 +659,34 @@ wiring are not what costs. CLK_CAL edges of 1 ns in place of 100 ps gave 5,388 p
 against 5,154. The device count is the cost: the seven cells' 30 trim fingers, steering switches and
 inverters are 210 of the array's 672 devices, and every device is evaluated at every iteration.
 
-A run takes 8.3 CPU minutes at tt alone and about 17 at ss (sample 1), and 15 to 28 minutes in a CI
-run with eight simulations at once, where each run's CPU time grows with the load on the shared
-cache. The budget of 10 CPU minutes a run inside CI therefore needs fewer devices or fewer iterations
-and stays on the pending list. Earlier attempts with solver settings are below, and none is kept.
+The extra iterations at ss came from the start. The deck started at full supply, where ngspice found
+no operating point for the whole macro and fell back to its transient operating point, which left
+the circuit in a state that cost iterations for the whole run (and at two mismatch samples never
+ended; see the design failures). The deck now ramps VDDA, VDDD and the reference supply from 0 over
+the first 10 ns, so the operating point is the unpowered circuit and every latch and the bias take
+their state in the ramp with RST_N low. With that start, ``signoff sim`` of the bench at CI's six
+samples (tree of commit b9c212f, two to six simulations on the machine) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Solver CPU minutes, samples 1 and 2
+     - Iterations a point, least and most window
+   * - tt
+     - 6.10, 6.22
+     - 4.38 to 4.93
+   * - ss
+     - 8.31, 8.89
+     - 4.53 to 5.83
+   * - ff
+     - 9.34, 9.29
+     - 3.88 to 6.54
+
+Inside CI, with eight simulations at once, each run's CPU time grows with the load on the shared
+cache: the CI run of b9c212f read 7.48 and 7.22 CPU minutes at tt, 8.22 and 8.65 at ss and 9.25 and
+8.99 at ff, within the budget of 10 a run, where the CI run of 959abf3 had taken 22.5 wall minutes a
+run. Earlier attempts with solver settings are below, and none is kept.
 
 .. list-table::
    :header-rows: 1

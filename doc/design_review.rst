@@ -5,8 +5,9 @@ The architecture was reviewed before any design work, by reading it against the 
 concrete cases through it. A second reading added cases S1 to S3. After the first cut landed, its netlists and waveforms were
 read and the changed plan reviewed again, which added R11 to R16. D1 was found later in the runs of the
 drawn array, and D2 and D3 while the model and the synthesised controller were built. The signed-off
-macro was reviewed against what a user meets beyond the sign-off, which added R17 to R30. R17 to R22
-are closed or recorded below, and D4 was found on the way. R23 to R30 are open. Each finding below gives the
+macro was reviewed against what a user meets beyond the sign-off, which added R17 to R30. R17 to R27,
+R29 and R30 are closed or recorded below, D4 to D6 were found on the way, and R28 (the array's
+centroid and wiring) is open. Each finding below gives the
 failing case, its severity, the fix, the test or run that covers it and its status in the run named
 in the README's table of results.
 
@@ -56,7 +57,7 @@ in the README's table of results.
        1 LSB on each unary cell.
      - high
      - One unit device for every source of the array. A smaller source is a series stack of units.
-     - ``static_error`` at every corner, trims at mid code (met, 0.092 LSB worst).
+     - ``static_error`` at every corner, trims at mid code (met, 0.102 LSB worst).
    * - R6
      - REF_EN rising with the first decision leaves the mirror unsettled, so the MSB of cell 1 is
        always cleared.
@@ -64,14 +65,14 @@ in the README's table of results.
      - REF_EN and the extra LSB rise with the bias wait and stay on through all 28 decisions. The
        bias wait is sixteen CLK_CAL cycles.
      - ``ctrl_bench`` checks REF_EN at every strobe (met). ``unary_agree`` and ``unary_inl`` on the
-       startup bench at every corner with mismatch (met, 0.15 and 0.19 LSB worst).
+       startup bench at every corner with mismatch (met, 0.123 and 0.088 LSB worst).
    * - R7
      - A plain pfet_01v8 diode puts REF near 0.3 V at ss, -40 C, so the binary cascodes leave
        saturation during calibration only.
      - high
      - The mirror is pfet_01v8_lvt. Each binary cell's current into REF equals its current into OUTP
        within 0.1 percent.
-     - ``ref_match`` at every corner (met, 0.064 percent worst, and 0.089 percent at ss, 85 C, 1.71 V).
+     - ``ref_match`` at every corner (met, 0.073 percent worst, and 0.091 percent at ss, 85 C, 1.71 V).
    * - R8
      - A 0.4 percent mirror budget needs 11 to 55 pF of mirror gate, which cannot settle in the
        bias wait.
@@ -83,7 +84,7 @@ in the README's table of results.
        a glitch larger than the major-carry step.
      - medium
      - The driver crossing sits at 0.6 VDDA or above.
-     - ``driver_crossing`` and ``carry_settle`` at every corner (met, 0.78 VDDA and 0.73 ns worst).
+     - ``driver_crossing`` and ``carry_settle`` at every corner (met, 0.78 VDDA and 0.70 ns worst).
    * - R10
      - The startup bench may take 10 to 25 minutes a run.
      - medium
@@ -96,14 +97,14 @@ in the README's table of results.
      - high
      - A row on the transistor search's own result: endpoint INL at codes 0, 32 ... 224 and 255 from
        the startup bench.
-     - ``unary_inl`` at every corner with mismatch (met, 0.19 LSB worst).
+     - ``unary_inl`` at every corner with mismatch (met, 0.088 LSB worst).
    * - S2
      - After a warm wake-up RDY waits for the sixteen-cycle bias wait, about 0.95 us, while
        ``t_warm_ns`` times only the output.
      - high
      - A warm wait of four CLK_CAL cycles, so RDY rises within 350 ns of EN. ``t_warm_ns`` ends at the
        later of RDY rising and the output settling.
-     - ``ctrl_bench`` (RDY within 400 ns of EN, met) and ``warm_wake`` (met, 350.2 ns). The warm wait
+     - ``ctrl_bench`` (RDY within 400 ns of EN, met) and ``warm_wake`` (met, 350.6 ns at worst). The warm wait
        is now four cycles, and ``warm_rdy_order`` holds RDY behind the settled output (met).
    * - S3
      - With CLK_CAL stopped through power-down, RDY stays high with the bias off and rises early at
@@ -137,7 +138,7 @@ in the README's table of results.
      - 30 fingers of 0.67 uA, a step of 0.13 LSB and a reach of 0.98 LSB each way, set from 30
        mismatch samples of ``array_dc`` (0.144 LSB sigma of a cell against the reference).
      - ``trim_reach_low`` and ``trim_reach_high`` with 30 samples at tt, ``trim_centre_low`` and
-       ``trim_centre_high`` at every corner (met, codes 4.32 to 9.52 over 30 samples and 6.90 to 6.96 at the corners).
+       ``trim_centre_high`` at every corner (met, codes 3.76 to 10.04 over 30 samples and 6.78 to 6.82 at the corners).
    * - R14
      - The startup bench took 13.5 to 17.5 minutes a run on one machine and 3.4 on another, and the
        model, its fault, the extracted array and the flow follow, so a 2-core machine would run CI
@@ -146,7 +147,7 @@ in the README's table of results.
      - Budget in CPU minutes over every run, faults included: startup 10 a run, CI 150 in all. The
        startup_tt row is dropped. The time points of each phase were counted before anything was
        changed.
-     - CPU minutes of each bench in the README, from the CI run (not met: startup 22.5 wall minutes a run, the model bench 128 CPU seconds in its longest run, 316.8 CPU minutes in all and 50.6 minutes of wall time, pending). Bypass, a looser reltol and more damping (xmu=0.4) were tried and rejected, with their effects in the design notes.
+     - CPU minutes of each bench in the README, from the CI run (startup met, 7.2 to 9.3 CPU minutes a run; the model bench 13.9 CPU seconds in its longest run; 153.3 CPU minutes in all, over the 150 and pending, in 26.2 minutes of wall time; the CI run of 959abf3 took 22.5 wall minutes a startup run, 316.8 CPU minutes and 50.6 minutes). Bypass, a looser reltol and more damping (xmu=0.4) were tried and rejected, with their effects in the design notes.
    * - R15
      - With a reach of 1 LSB each way, a doubled extra LSB is trimmed out to about 0.85 LSB of INL,
        too close to the limit to be a reliable fault.
@@ -194,7 +195,7 @@ in the README's table of results.
        inverters, the StrongARM's buffers and SR latch, the front end's reset inverter and the bias's
        PD inverter are hvt.
      - ``pd_current`` on ``pdown`` at ff, 85 C with CLK at 200 MHz, CLK_CAL running and every trim at
-       1111 from the controller's power-down state (met, 2.654 uA, 0.101 uA from VDDA, in the CI run named in the README; 215.6 uA before the fix).
+       1111 from the controller's power-down state (met, 2.289 uA, 0.101 uA from VDDA, in the CI run named in the README; 215.6 uA before the fix).
    * - R18
      - Full scale over mismatch spread 1.223 to 1.312 mA (sigma 1.9 percent) against 1.2544 to
        1.3056 mA, from the bias chain's small replicas.
@@ -220,7 +221,7 @@ in the README's table of results.
        and VBC's feed 80 uA. The warm wake-up has its own bench from the state after a cold start,
        at both EN phases.
      - ``warm_wake``, ``warm_rdy_order`` at every corner and sample, ``warm_wake_hot`` and
-       ``warm_rdy_order_hot`` at ss, 85 C, 1.71 V, and the printed ``warm_overshoot`` (met: 350.5 ns at worst and 350.4 ns at ss, 85 C, 1.71 V, where 350.2 ns was read at one EN phase before; RDY margin at least 19.1 ns; no overshoot, where 17 percent was read before).
+       ``warm_rdy_order_hot`` at ss, 85 C, 1.71 V, and the printed ``warm_overshoot`` (met: 350.6 ns at worst and at ss, 85 C, 1.71 V, where 350.2 ns was read at one EN phase before; RDY margin at least 19.1 ns; no overshoot, where 17 percent was read before).
    * - R21
      - ``carry`` read 0 ns when the output never stepped.
      - high
@@ -241,3 +242,90 @@ in the README's table of results.
      - A clkbuf_8 on each clock net of the synthesised netlist, as a clock tree places them.
      - ``warm_wake`` with mismatch at every corner (see R20), ``power`` and ``pdown``, which simulate
        the same netlist.
+   * - R23
+     - The search kept the highest code still below the reference, so every calibrated cell sat 0 to 1
+       trim step low, and at tt without mismatch the calibrated INL (0.122 LSB) was barely below the
+       raw INL with every trim at 8 (0.127 LSB; ``signoff sim`` on commit 968223c).
+     - medium
+     - A centred search: each trial holds the trial code through the reset and the first half of the
+       integration and the code below it through the second half, so the kept code is the nearest
+       one. The controller writes bits only (the trial bit clears and the bits under it set), and the
+       model's latch integrates from the fall of INT_RST to the strobe.
+     - At tt without mismatch the calibrated INL is 0.026 LSB against a raw 0.127 LSB (the model run
+       of the ``agree`` bench in the CI run named in the README, read with the model's endpoint fit). ``inl_cal`` at every corner and sample: met, 0.196, 0.240 and 0.180 LSB at worst at tt, ss and ff (0.237, 0.255 and 0.269 in the CI run of 959abf3). ``ctrl_bench`` expects the
+       nearest code (met, 0 failures), and the planted search fault fails it. The aim of 0.2 LSB at
+       every corner and sample is missed at ss, set by binary bits 3 and 4, which the calibration
+       does not trim (pending row ``inl_cal_aim``).
+   * - R24
+     - ``model_agree`` ran with every trim at 8, so a slip in the CAL tables, the mirror or the trim
+       wiring would pass, and its 0.181 LSB was a full-scale difference of 1 uA that nobody had named.
+     - medium
+     - The 1 uA was the bench: VBN sat 0.653 mV low in the code-0 window after the run's opening
+       full-scale toggling; the bench now rests at code 0 first. Every window ends clear of clock and
+       data edges. One transient holds the trims at 8 and then the trims that the model's search
+       chose. The core instantiates the bias, the array and the front end first, in the model's DC
+       deck's order, so that both decks draw the same mismatch sample. Gain and residual are printed
+       apart.
+     - ``model_agree`` (locked row unchanged), ``model_agree_cal`` at tt, ``model_agree_cal_mismatch``
+       at two samples, ``model_agree_draws`` (unary cell 1 in both decks) and the printed gain and
+       residual rows: met, 0.0111 LSB with the trims at 8 (0.181 LSB before), 0.0065 LSB calibrated, 0.0092 and 0.0104 LSB at the two samples, whose draws differ by 0.0126 and 0.0109 LSB; gain 0.0187 and residual 0.0049 LSB at trim 8, 0.0101 and 0.0049 LSB calibrated.
+   * - R25
+     - The model's parameter reader checked only that each cell lay between 28 and 36 LSB, so two
+       trim bits swapped in the DC deck would pass.
+     - medium
+     - The reader fails any trim step outside 0.05 to 0.3 LSB.
+     - A unit test on a table with trim bits 1 and 2 swapped (met, in ``make test``). The least real
+       step seen was 0.051 LSB (ss, sample 5, cell 2, the carry from code 7 to 8, ``signoff sim`` on
+       commit f46380b), so the floor sits 2.0 to 2.5 sigma below the mean step (design notes).
+   * - R26
+     - The model bench started 134 operating points cold: 68.8 CPU s a run on average and 128 s at most
+       in the CI run of 959abf3.
+     - medium
+     - Three DC sweeps, trim code inner and cell outer, each point from its neighbour, with INTN held,
+       reltol 1e-5 and HSPICE compatibility cleared after the netlist is read.
+     - The model bench's own CPU count: met, 5.7 to 13.9 CPU seconds a run over the 30 runs, against 30.
+   * - R27
+     - The startup bench took 22.5 wall minutes a run inside the CI run of 959abf3, and CI 50.6
+       minutes of wall time; ss windows took 7 to 12 Newton iterations a point.
+     - high
+     - The deck prints ngspice's counters at the end of the bias wait and of each cell's search
+       (``profile.txt``) and saves only the nodes that figures read. The ss iterations came from the
+       start: the deck started at full supply and ngspice's transient operating point left the
+       circuit in a costly state (and twice never ended, D6). The supplies now ramp from 0 over 10 ns.
+     - Each bench's CPU minutes in the CI run named in the README: startup met, 7.2 to 9.3 CPU minutes a run against 10 (22.5 wall minutes a run in the CI run of 959abf3); the whole CI 26.2 minutes of wall time (met) and 153.3 CPU minutes, over its 150 and pending (316.8 and 50.6 minutes before).
+   * - R29
+     - The benches simulated a netlist that python/grovedac/gates.py rebuilt from yosys with a
+       latch-and-AND clock gate, not the controller that the flow timed.
+     - medium
+     - ``warm``, ``power`` and ``pdown`` simulate the routed netlist from OpenROAD's ``write_cdl``
+       (``spice/grovedac_ctrl.cdl``, ``make netlist``) with the flow's dlclkp and clock tree, and the
+       converter is gone.
+     - ``flow_netlist`` (the flow's own netlist against the committed one, met, 0 differences), and
+       ``warm``, ``power`` and ``pdown`` on that netlist: met, ``pd_current`` 2.289 uA at ff, ``power`` 3.329 mW at tt and ``warm_wake`` 350.6 ns at worst. No gate-level run with back-annotated
+       delays was made (pending row ``gate_level_timing``).
+   * - R30
+     - The SFDR rows took the settled value of each sample, without cell delay, skew, glitch charge or
+       clock feedthrough, and were not called static.
+     - medium
+     - The README and the datasheet call them a static SFDR. The ``dynamic`` bench adds to the model's
+       tone each cell's switching delay from the datapath deck at the same corner.
+     - ``sfdr_dynamic`` (stretch): 67.78, 67.78 and 67.79 dBc at tt, ss and ff without mismatch. ``make tone`` on the tree of commit 0e7ad9f: 59.61 dBc over
+       256 samples (25 cycles), against 58.54 dBc from the model at trim 8 and 58.92 dBc calibrated.
+       Glitch charge and clock feedthrough are still not in the dynamic figure.
+   * - D5
+     - CLK_CAL runs in power-down, and the flow's clock tree put nine clkbuf_16 on the free clock
+       (21.96 uA at ff, 85 C); clkbuf_1 only still left five to nine delay buffers there (5.17 uA
+       against 5).
+     - high
+     - CTS runs without insertion-delay balancing and dummy loads, and the hold repair takes the
+       skew.
+     - ``pd_current`` on ``pdown`` at ff, 85 C: met, 2.289 uA (5.17 uA before). ``flow_hold_slow`` and ``flow_hold_fast``, and
+       ``warm`` with mismatch at every corner.
+   * - D6
+     - The startup deck found no operating point at full supply and fell back to the transient
+       operating point, which ran past signoff's 60-minute time-out at ff sample 2 and, after more gmin
+       and source steps, at ss sample 2 (two CI runs, the second on commit 225d3e7).
+     - high
+     - The supplies ramp from 0 over the first 10 ns, so the operating point is the unpowered circuit;
+       the solver options are gone.
+     - Every startup row at the six samples of CI: met at all six samples, none near its time-out.

@@ -31,63 +31,67 @@ RTL and gives the static linearity over all 256 codes and the static SFDR.
 
 ## Results
 
-The table below still holds the figures of the CI run of 959abf3. Main has changed since then (centred
-search, model sweeps, agreement with the calibration, the dynamic bench, and the routed controller
-netlist), and the CI run of 225d3e7 failed: a startup run at ss sample 2 hit its 60-minute time-out in
-the transient operating point, the warm bench's RDY never rose at ss sample 2 on the routed
-controller, and the three planted faults errored. The table has not been renewed from a run of the
-current tree.
-
-All figures are from one run of `.ci/run` on a clean clone of commit 959abf3 (2026-12-23), with the
+All figures are from one run of `.ci/run` on a clean clone of commit b9c212f (2026-12-23), with the
 unary array extracted from its layout (C only), every other block on the schematic with junction
 areas and estimated wire loads, and the controller through d_cosim in the startup bench and on the
-kit's standard cells in `warm`, `power` and `pdown`. The model rows are the worst of ten fixed-seed
-mismatch samples at each corner, rows on the startup and warm benches the worst of two,
-`full_scale_mismatch` and `latch_offset` ten a corner, and `trim_reach_low` and `trim_reach_high` the
-worst of 30 samples at tt. The corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C) and ff (1.89 V,
-85 C); `ref_match_hot`, `warm_wake_hot` and `warm_rdy_order_hot` run at ss, 85 C, 1.71 V and
-`cal_window_low_supply` at ff, 85 C, 1.71 V. The flow rows come from one run of the stock flow, which
-times its slow and fast Liberty corners together.
+routed netlist of the kit's standard cells in `warm`, `power` and `pdown`. The model rows are the
+worst of ten fixed-seed mismatch samples at each corner, rows on the startup and warm benches the
+worst of two, `full_scale_mismatch` and `latch_offset` ten a corner, `model_agree_cal_mismatch` and
+`model_agree_draws` two at tt, and `trim_reach_low` and `trim_reach_high` the worst of 30 samples at
+tt. The corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C) and ff (1.89 V, 85 C); `ref_match_hot`,
+`warm_wake_hot` and `warm_rdy_order_hot` run at ss, 85 C, 1.71 V and `cal_window_low_supply` at ff,
+85 C, 1.71 V. The flow rows come from one run of the stock flow, which times its slow and fast
+Liberty corners together.
 
-The verdict was SIGNOFF OPEN for grovedac: every row of the specification and every other project row
-was met and the three planted faults were caught (the binary unit left out at 1.27 to 1.57 LSB of
-`inl_cal`), and the two rows that failed, `full_scale_mismatch` and `headroom`, stand in
-`signoff/pending` with three recorded attempts each. unary_array gave SIGNOFF PASS (zero DRC errors in
-KLayout and Magic, an LVS match, its rows met at every corner, and the strapped unit caught by LVS).
-Stretch rows are marked; they gate nothing.
+The verdict was SIGNOFF OPEN for grovedac: 46 of its 48 specification items passed, every other
+project row was met, and the three planted faults were caught (the search sign by `ctrl_bench` with
+203 failed checks, the binary unit left out at 1.27 to 1.57 LSB of `inl_cal`, the thermometer gate at
+32.06 LSB of `static_error`). The two rows that failed, `full_scale_mismatch` and `headroom`, stand in
+`signoff/pending` with three recorded attempts each. unary_array gave SIGNOFF PASS (zero DRC errors
+in KLayout and Magic, an LVS match, its rows met at every corner, and the strapped unit caught by
+LVS). Stretch rows are marked; they gate nothing.
 
 | Row | Figure | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- | --- |
-| inl_cal | model.inl_lsb | at most 0.75 LSB | 0.2370 | 0.2552 | 0.2687 |
-| inl_cal_stretch | model.inl_lsb | at most 0.5 LSB (stretch) | 0.2370 | 0.2552 | 0.2687 |
+| inl_cal | model.inl_lsb | at most 0.75 LSB | 0.1962 | 0.2402 | 0.1802 |
+| inl_cal_stretch | model.inl_lsb | at most 0.5 LSB (stretch) | 0.1962 | 0.2402 | 0.1802 |
 | inl_raw | model.inl_raw_lsb | printed (stretch) | 0.3729 | 0.4398 | 0.3397 |
-| sfdr | model.sfdr_dbc | at least 50 dBc (static SFDR) | 66.88 | 65.68 | 67.16 |
-| sfdr_stretch | model.sfdr_dbc | at least 56 dBc (stretch) | 66.88 | 65.68 | 67.16 |
+| sfdr | model.sfdr_dbc | at least 50 dBc (static SFDR) | 67.13 | 67.08 | 67.16 |
+| sfdr_stretch | model.sfdr_dbc | at least 56 dBc (stretch) | 67.13 | 67.08 | 67.16 |
+| sfdr_dynamic | dynamic.sfdr_dbc | at least 50 dBc (stretch, with switching delay) | 67.78 | 67.78 | 67.79 |
 | cold_start | startup.t_cold_us | at most 10 us | 6.600 | 6.600 | 6.600 |
-| unary_agree | startup.spread_lsb | at most 0.5 LSB | 0.1056 | 0.1080 | 0.1225 |
-| warm_wake | warm.t_warm_ns | at most 500 ns | 350.0 | 350.5 | 349.8 |
+| unary_agree | startup.spread_lsb | at most 0.5 LSB | 0.1142 | 0.1153 | 0.1231 |
+| warm_wake | warm.t_warm_ns | at most 500 ns | 350.2 | 350.6 | 350.0 |
 | carry_settle | carry.t_settle_ns | at most 3 ns | 0.6105 | 0.7049 | 0.5271 |
 | static_error | codes.err_lsb | at most 0.5 LSB | 0.1001 | 0.1024 | 0.1019 |
 | full_scale | codes.fs_ma | 1.2544 to 1.3056 mA | 1.276 |  |  |
-| power | power.power_mw | at most 7.5 mW | 3.330 |  |  |
-| pd_current | pdown.i_pd_ua | at most 5 uA |  |  | 2.654 |
-| model_agree | agree.err_lsb | at most 0.3 LSB | 0.0094 |  |  |
+| power | power.power_mw | at most 7.5 mW | 3.329 |  |  |
+| pd_current | pdown.i_pd_ua | at most 5 uA |  |  | 2.289 |
+| model_agree | agree.err_lsb | at most 0.3 LSB | 0.0111 |  |  |
+| model_agree_cal | agree.cal_err_lsb | at most 0.3 LSB | 0.0065 |  |  |
+| model_agree_cal_mismatch | agree.cal_err_lsb | at most 0.3 LSB | 0.0104 |  |  |
+| model_agree_draws | agree.cell_diff_lsb | at most 0.05 LSB | 0.0126 |  |  |
+| model_agree_gain | agree.gain_err_lsb | printed (stretch) | 0.0187 |  |  |
+| model_agree_residual | agree.residual_lsb | printed (stretch) | 0.0049 |  |  |
+| model_agree_cal_gain | agree.cal_gain_err_lsb | printed (stretch) | 0.0101 |  |  |
+| model_agree_cal_residual | agree.cal_residual_lsb | printed (stretch) | 0.0049 |  |  |
 | ctrl_bench | ctrl_bench.failures | at most 0 | 0 |  |  |
 | ctrl_reset | ctrl_reset.unknown_outputs | at most 0 | 0 |  |  |
-| flow_setup_slow | flow.setup_slack_slow_ns | at least 0 ns | 27.46 |  |  |
-| flow_setup_fast | flow.setup_slack_fast_ns | at least 0 ns | 29.03 |  |  |
-| flow_hold_slow | flow.hold_slack_slow_ns | at least 0 ns | 0.3874 |  |  |
-| flow_hold_fast | flow.hold_slack_fast_ns | at least 0 ns | 0.1019 |  |  |
+| flow_setup_slow | flow.setup_slack_slow_ns | at least 0 ns | 27.59 |  |  |
+| flow_setup_fast | flow.setup_slack_fast_ns | at least 0 ns | 29.08 |  |  |
+| flow_hold_slow | flow.hold_slack_slow_ns | at least 0 ns | 0.5975 |  |  |
+| flow_hold_fast | flow.hold_slack_fast_ns | at least 0 ns | 0.1134 |  |  |
 | flow_violations | flow.violations | at most 0 | 0 |  |  |
+| flow_netlist | flow.netlist_differences | at most 0 | 0 |  |  |
 | decisions_wrong | startup.decisions_wrong | at most 0 | 0 | 0 | 0 |
 | decision_order | startup.order_breaks | at most 0 | 0 | 0 | 0 |
-| decision_margin | startup.decision_min_mv | printed (stretch) | 2.576 | 3.297 | 0.627 |
-| cold_rdy_order | startup.cold_rdy_margin_ns | at least 0 ns | 44.79 | 44.62 | 44.74 |
-| warm_rdy_order | warm.warm_rdy_margin_ns | at least 0 ns | 35.70 | 50.89 | 25.76 |
-| warm_wake_hot | warm.t_warm_ns | at most 500 ns |  | 350.4 |  |
-| warm_rdy_order_hot | warm.warm_rdy_margin_ns | at least 0 ns |  | 19.07 |  |
-| warm_overshoot | warm.warm_overshoot_pct | printed (stretch) | 0.000 | 0.000 | 0.000 |
-| unary_inl | startup.inl_steps_lsb | at most 0.75 LSB | 0.1480 | 0.1634 | 0.1357 |
+| decision_margin | startup.decision_min_mv | printed (stretch) | 0.0764 | 2.361 | 0.5891 |
+| cold_rdy_order | startup.cold_rdy_margin_ns | at least 0 ns | 44.79 | 40.87 | 41.19 |
+| warm_rdy_order | warm.warm_rdy_margin_ns | at least 0 ns | 35.77 | 51.20 | 25.55 |
+| warm_wake_hot | warm.t_warm_ns | at most 500 ns |  | 350.6 |  |
+| warm_rdy_order_hot | warm.warm_rdy_margin_ns | at least 0 ns |  | 19.09 |  |
+| warm_overshoot | warm.warm_overshoot_pct | printed (stretch) | -8.3e-05 | -1.2e-05 | -2.3e-04 |
+| unary_inl | startup.inl_steps_lsb | at most 0.75 LSB | 0.0879 | 0.0884 | 0.0828 |
 | driver_crossing | driver_cross.cross_frac | at least 0.6 VDDA | 0.8107 | 0.8199 | 0.7787 |
 | ref_match | ref_match.ref_err_pct | at most 0.1 % | 0.0405 | 0.0732 | 0.0316 |
 | ref_match_hot | ref_match.ref_err_pct | at most 0.1 % |  | 0.0911 |  |
@@ -98,50 +102,78 @@ Stretch rows are marked; they gate nothing.
 | trim_reach_low | array_dc.balance_min | at least 1 | 3.762 |  |  |
 | trim_reach_high | array_dc.balance_max | at most 14 | 10.04 |  |  |
 | vbn_capacitance | array_dc.vbn_cap_pf | at most 1.5 pF | 1.411 | 1.437 | 1.387 |
-| pd_current_vdda | pdown.i_pd_vdda_ua | printed (stretch) |  |  | 0.101 |
-| pd_current_vddd | pdown.i_pd_vddd_ua | printed (stretch) |  |  | 2.553 |
+| pd_current_vdda | pdown.i_pd_vdda_ua | printed (stretch) |  |  | 0.1012 |
+| pd_current_vddd | pdown.i_pd_vddd_ua | printed (stretch) |  |  | 2.188 |
 | decoder_delay | datapath.t_dec_ns | at most 1.5 ns | 0.2712 | 0.3550 | 0.2389 |
-| latch_skew | datapath.skew_ps | at most 20 ps | 3.45 | 4.62 | 2.60 |
+| latch_skew | datapath.skew_ps | at most 20 ps | 3.450 | 4.620 | 2.600 |
 | mirror_settle | frontend.t_mirror_ns | at most 800 ns | 131.6 | 146.6 | 182.0 |
 | cal_window | frontend.v_window_mv | at least 150 mV | 366.0 | 344.3 | 195.5 |
 | cal_decision_high | frontend.cmp_pos | at least 1 | 1 | 1 | 1 |
 | cal_decision_low | frontend.cmp_neg | at most 0 | 0 | 0 | 0 |
-| latch_offset | latch_offset.vos_mv, 3 sigma | at most 25 mV | 6.81 | 6.58 | 7.08 |
+| latch_offset | latch_offset.vos_mv, 3 sigma | at most 25 mV | 6.808 | 6.580 | 7.075 |
 | full_scale_mismatch | full_scale.fs_ma | 1.2544 to 1.3056 mA (pending) | 1.268 to 1.330 | 1.251 to 1.326 | 1.286 to 1.340 |
 | headroom | headroom.headroom_mv | at least 50 mV (pending) | -88.27 | -71.13 | -87.95 |
 
 The SFDR rows are a static SFDR: the model takes the settled value of each sample, so cell delay and
-skew, glitch charge and clock feedthrough are not in them. The warm overshoot is the highest output
-through either wake above the full scale held before the power-down; the output now rises without
-overshoot (the largest reading, -0.0002 percent, is below the settled level). `full_scale_mismatch`
-has a sigma of 1.23, 1.48 and 1.11 percent at tt, ss and ff (8 of 60 readings outside), and
-`headroom` is set by the upper unit of the binary bit-0 stack; the design notes give both with their
-attempts. The model and the transistors are compared only at tt without mismatch, because a fixed seed
-draws other values in another deck. Outside CI, `make tone` played 256 samples of a full-scale tone
-through the core on transistors at tt with the extracted array and trims at mid code: 59.7 dBc on
-commit 5d53705, a record of 256 samples (25 cycles, 19.53 MHz), against 58.6 dBc from the model for
-the same record and 58.9 dBc from the ideal codes. It was not repeated with the rebuilt bias.
+skew, glitch charge and clock feedthrough are not in them. `sfdr_dynamic` adds each cell's rising and
+falling switching delay from the datapath deck to the model's tone at each corner without mismatch,
+so it sits above the worst mismatch sample of `sfdr`; glitch charge and clock feedthrough are still
+not in it. The warm overshoot is the highest output through either wake above the full scale held
+before the power-down; every reading is below the settled level. `full_scale_mismatch` has a sigma
+of 1.23, 1.48 and 1.11 percent at tt, ss and ff, and `headroom` is set by the upper unit of the
+binary bit-0 stack; the design notes give both with their attempts. `inl_cal` meets its limit of
+0.75 LSB, but misses the aim of 0.2 LSB set for the centred search at ss (0.2402 LSB, ss sample 7,
+set by binary bits 3 and 4), which stands in `signoff/pending` as `inl_cal_aim`. The agreement rows
+compare the model with the transistors at tt, with the trims at 8 (`model_agree`, locked) and with
+the trims that the model's search chose, without mismatch and at two mismatch samples whose draws
+both decks share (`model_agree_draws` compares unary cell 1 in both). Outside CI, `make tone` played
+256 samples of a full-scale tone (25 cycles, 19.53 MHz) through the core on transistors at tt with
+the extracted array and trims at mid code: 59.61 dBc on the trees of commits 0e7ad9f and b9c212f, against 58.54
+dBc from the model at trim 8 and 58.92 dBc calibrated for the same record, and 58.89 dBc from the
+ideal codes.
 
-Wall minutes of each bench in that run, summed over its runs from the run folders (each
-single-threaded run, up to eight at once on 8 cores): startup 134.8 (six runs, 22.5 a run), model
-53.0 (30 runs), warm 46.7 (eight runs, 5.8 a run), codes 16.5, power 12.8, frontend 11.9, carry
-10.7, array_dc 6.0 (33 runs), pdown 4.6, agree 3.8, flow 3.4, driver_cross 1.6, bias_settle 1.5,
-full_scale 1.5 (30 runs), datapath 1.2, latch_offset 0.8 (30 runs), ref_match 0.4, ctrl_bench and
-ctrl_reset 0.4, headroom 0.2, the three planted faults of grovedac 14.9 (the binary unit 9.6, the
-thermometer gate 4.9, the search sign 0.4), and the whole unary_array configuration (DRC, LVS,
-extraction, array_dc at three corners, its fault) 0.8. Their sum is 327.4 wall minutes. GNU time gave
-316.8 CPU minutes (user and system) for the whole `make check`, in 50.6 minutes of wall time, against
-395.7 CPU minutes and 59.7 minutes in the CI run of 3c6e3a5. The startup bench (budget 10 CPU minutes
-a run), the sum (budget 150) and the wall time (budget 30 minutes) are still over their budgets,
-which stays on `signoff/pending`.
+CPU and wall minutes of each bench in that run, summed over its runs from the run folders (each
+single-threaded run, up to eight at once on 8 cores). CPU is what ngspice reports as its analysis
+time, or what a command bench reports for ngspice and the model; the flow, the controller benches,
+Magic, netgen and the faults report none, and their wall minutes are given.
+
+| Bench | Runs | CPU minutes | Wall minutes |
+| --- | --- | --- | --- |
+| startup | 6 | 49.87 (7.22 to 9.25 a run) | 50.24 |
+| warm | 8 | 35.15 | 37.48 |
+| power | 1 | 10.15 | 10.47 |
+| codes | 6 | 9.88 | 10.17 |
+| model | 30 | 7.41 (5.7 to 13.9 s a run) | 7.55 |
+| frontend | 4 | 6.97 | 7.21 |
+| carry | 3 | 6.51 | 6.67 |
+| agree | 3 | 3.76 | 3.77 |
+| pdown | 1 | 3.42 | 3.75 |
+| array_dc, grovedac and unary_array | 36 | 3.44 | 4.62 |
+| driver_cross | 3 | 1.05 | 1.09 |
+| bias_settle | 3 | 0.91 | 1.01 |
+| datapath | 3 | 0.63 | 0.67 |
+| dynamic | 3 | 0.60 | 0.62 |
+| full_scale | 30 | 0.17 | 1.03 |
+| ref_match | 4 | 0.14 | 0.26 |
+| latch_offset | 30 | 0.02 | 0.48 |
+| headroom | 3 | 0.01 | 0.16 |
+| flow | 1 | not reported | 2.76 |
+| ctrl_bench and ctrl_reset | 2 | not reported | 0.30 |
+| planted faults of grovedac (thermometer gate, binary unit, search sign) | 3 | not reported | 2.60, 1.75, 0.31 |
+| the array's extraction (for grovedac, its faults and unary_array), unary_array's DRC and LVS, its fault | | not reported | 0.19 |
+| sum | | 140.11 reported | 155.16 |
+
+GNU time gave 9,016.5 s user and 179.0 s system, 153.3 CPU minutes, for the whole `make check`, in
+26.2 minutes of wall time, against 316.8 CPU minutes and 50.6 minutes in the CI run of 959abf3. The
+startup bench meets its 10 CPU minutes a run and the model bench its 30 CPU seconds a run. The wall
+time meets its 30 minutes; the CPU sum is 3.3 minutes over its 150, which stays on `signoff/pending`.
 
 ## Release
 
 `signoff run --release` was not run on this tree: two rows of grovedac stand in `signoff/pending`
-(`full_scale_mismatch` and `headroom`), so no release can be cut. The pending list also holds five
-items of the project's own: the startup bench's budget of 10 CPU minutes a run and the CI budget of
-150 CPU minutes and 30 minutes of wall time, the model bench's budget of 1 CPU minute a run, the
-gate-level timing of the controller, and the controller's missing junction leakage.
+(`full_scale_mismatch` and `headroom`), so no release can be cut. The pending list also holds four
+items of the project's own: the CI budget of 150 CPU minutes, the gate-level timing of the
+controller, the controller's missing junction leakage, and the aim of 0.2 LSB for `inl_cal`.
 
 ## Use
 
