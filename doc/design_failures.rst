@@ -257,8 +257,9 @@ Startup deck started at full supply
 -----------------------------------
 
 The startup deck started with both supplies at 1.8 V, and ngspice found no operating point for the
-whole macro at any corner: the StrongARM, its SR latch, the driver latches and the bias each have more
-than one state there. ngspice then fell back to its transient operating point, which converged at
+whole macro at any corner; the macro holds latches with more than one stable state there (the
+StrongARM, its SR latch, the driver latches), and which of them stopped the Newton loop was not traced.
+ngspice then fell back to its transient operating point, which converged at
 most samples but ran past signoff's 60-minute time-out at ff mismatch sample 2 in one CI run, and at
 ss sample 2 in the next after more gmin and source steps were added. The deck now ramps VDDA, VDDD and
 the reference supply from 0 over the first 10 ns, with RST_N low until 20 ns and EN low until 51 ns,

@@ -394,13 +394,15 @@ The flow's default clock tree put nine clkbuf_16 on that branch and pdown read 2
 before with one clkbuf_8 on each clock net. That clock tree still added five to nine delay buffers to
 the free branch to match the gated tree's insertion delay, and ``-delay_buffer_derate 0`` did not
 remove them.
+
 CTS now runs without insertion-delay balancing and without dummy loads (``CTS_ARGS`` in
 ``flow/config.mk``, which restates the stock flags and the buffer list), so the free clock keeps its
 three clkbuf_1 drivers, the gated tree a clkbuf_1 root and four leaves, and the hold repair that
 follows takes the skew between them with 17 dlygate4sd3_1 on data paths (10 before), which do not
-toggle in power-down. On that netlist (1,049 instances, 60 flops, 462 cells with devices) pdown read 2.29 uA at
-ff, 85 C, 2.19 uA of it from VDDD (``signoff sim`` on the tree of commit b9c212f). The flow's slack stayed positive (hold 0.598 and 0.113 ns, slow and fast). On the netlist
-with delay buffers on the free clock, the warm bench's RDY never rose at ss sample 2 in the CI run of
+toggle in power-down. On that netlist (1,049 instances, 60 flops, 462 cells with devices) pdown
+read 2.29 uA at ff, 85 C, 2.19 uA of it from VDDD (``signoff sim`` on the tree of commit b9c212f, and
+the same in the CI run of b9c212f). The flow's slack stayed positive (hold 0.598 and 0.113 ns, slow
+and fast). On the netlist with delay buffers on the free clock, the warm bench's RDY never rose at ss sample 2 in the CI run of
 225d3e7; on the new netlist both ss samples and both samples at ss, 85 C, 1.71 V rose at 350.5 to
 350.6 ns (``signoff sim``, same tree). The old failure was not traced further.
 
@@ -480,7 +482,8 @@ cold, so the deck clears it after the netlist is read, and the circuit and its m
 read. The sweeps take about 2,000 Newton iterations where the 134 cold operating points took about
 13,800. A run of the bench costs 5.1 to 14.2 CPU seconds at every corner and sample (30 fixed-seed
 samples and the three corners, ``signoff sim`` on commit f46380b), and 5.7 to 13.9 in the CI run of
-b9c212f, against 68.8 on average and 128 at most in the CI run of 959abf3. The figures agree with the cold operating points to the printed digit.
+b9c212f, against 68.8 on average and 128 at most in the CI run of 959abf3. The figures agree with
+the cold operating points to the printed digit.
 
 The parameter reader fails a table in which any trim step, code k+1 less code k of a cell's CAL or
 OUTP current, lies outside 0.05 to 0.3 LSB, so two trim bits swapped in the deck stop the bench
@@ -643,12 +646,12 @@ command at ss.
      - 1,024
 
 The window that took 22 Newton iterations a point at tt in an earlier layout of the trim sources
-(cell 4, trial bit 2) is gone at tt: no window there takes more than 4.9. At ss, -40 C it comes back
-in a milder form. Every search window takes 7 to 12 iterations a point, the worst in cell 5 of sample
-1, and already the bias wait takes 8.5 from 0.3 us on, while the front end sits in reset and nothing
-but CLK_CAL moves. The cause was not isolated: a shunt of 1e12 ohm on every node, gmin of 1e-10, the
+(cell 4, trial bit 2) is gone at tt: no window there takes more than 4.9. At ss, -40 C it came back
+in a milder form in the run of the table: every search window took 7 to 12 iterations a point, the
+worst in cell 5 of sample 1, and already the bias wait took 8.5 from 0.3 us on, while the front end
+sat in reset and nothing but CLK_CAL moved. A shunt of 1e12 ohm on every node, gmin of 1e-10, the
 same run without mismatch and the same run at 27 C all left 6 to 9 iterations a point after 0.3 us
-(hand runs of the deck to 1 us).
+(hand runs of the deck to 1 us). The cause was the deck's start, below.
 
 ngspice's statistics over the first 0.4 us at tt say where the time goes. Device evaluation (the load)
 takes 75 percent of the analysis time, factoring 11 percent and truncation 3 percent. The same span

@@ -104,7 +104,8 @@ in the README's table of results.
      - high
      - A warm wait of four CLK_CAL cycles, so RDY rises within 350 ns of EN. ``t_warm_ns`` ends at the
        later of RDY rising and the output settling.
-     - ``ctrl_bench`` (RDY within 400 ns of EN, met) and ``warm_wake`` (met, 350.6 ns at worst). The warm wait
+     - ``ctrl_bench`` (RDY within 400 ns of EN, met) and ``warm_wake`` (met, 350.6 ns at worst). The warm
+       wait
        is now four cycles, and ``warm_rdy_order`` holds RDY behind the settled output (met).
    * - S3
      - With CLK_CAL stopped through power-down, RDY stays high with the bias off and rises early at
@@ -123,7 +124,8 @@ in the README's table of results.
        integrated difference.
      - The failing sample repeated with Sparse and the damping kept all 28 decisions. On this
        release samples 1 and 2 at tt made the same 28 decisions with KLU and with Sparse.
-       ``decisions_wrong`` and ``decision_order`` at every corner and sample (met at every corner and sample, 0 and 0).
+       ``decisions_wrong`` and ``decision_order`` at every corner and sample (met at every corner and
+       sample, 0 and 0).
    * - R12
      - Hold windows ended on the edge that takes the next code, so the interpolated ramp fell inside
        and the same decisions read 0.10, 0.14 and 0.39 LSB of spread.
@@ -138,7 +140,8 @@ in the README's table of results.
      - 30 fingers of 0.67 uA, a step of 0.13 LSB and a reach of 0.98 LSB each way, set from 30
        mismatch samples of ``array_dc`` (0.144 LSB sigma of a cell against the reference).
      - ``trim_reach_low`` and ``trim_reach_high`` with 30 samples at tt, ``trim_centre_low`` and
-       ``trim_centre_high`` at every corner (met, codes 3.76 to 10.04 over 30 samples and 6.78 to 6.82 at the corners).
+       ``trim_centre_high`` at every corner (met, codes 3.76 to 10.04 over 30 samples and 6.78 to 6.82 at
+       the corners).
    * - R14
      - The startup bench took 13.5 to 17.5 minutes a run on one machine and 3.4 on another, and the
        model, its fault, the extracted array and the flow follow, so a 2-core machine would run CI
@@ -147,7 +150,11 @@ in the README's table of results.
      - Budget in CPU minutes over every run, faults included: startup 10 a run, CI 150 in all. The
        startup_tt row is dropped. The time points of each phase were counted before anything was
        changed.
-     - CPU minutes of each bench in the README, from the CI run (startup met, 7.2 to 9.3 CPU minutes a run; the model bench 13.9 CPU seconds in its longest run; 153.3 CPU minutes in all, over the 150 and pending, in 26.2 minutes of wall time; the CI run of 959abf3 took 22.5 wall minutes a startup run, 316.8 CPU minutes and 50.6 minutes). Bypass, a looser reltol and more damping (xmu=0.4) were tried and rejected, with their effects in the design notes.
+     - CPU minutes of each bench in the README, from the CI run (startup met, 7.2 to 9.3 CPU minutes a
+       run; the model bench 13.9 CPU seconds in its longest run; 153.3 CPU minutes in all, over the 150
+       and pending, in 26.2 minutes of wall time; the CI run of 959abf3 took 22.5 wall minutes a startup
+       run, 316.8 CPU minutes and 50.6 minutes). Bypass, a looser reltol and more damping (xmu=0.4) were
+       tried and rejected, with their effects in the design notes.
    * - R15
      - With a reach of 1 LSB each way, a doubled extra LSB is trimmed out to about 0.85 LSB of INL,
        too close to the limit to be a reliable fault.
@@ -195,7 +202,8 @@ in the README's table of results.
        inverters, the StrongARM's buffers and SR latch, the front end's reset inverter and the bias's
        PD inverter are hvt.
      - ``pd_current`` on ``pdown`` at ff, 85 C with CLK at 200 MHz, CLK_CAL running and every trim at
-       1111 from the controller's power-down state (met, 2.289 uA, 0.101 uA from VDDA, in the CI run named in the README; 215.6 uA before the fix).
+       1111 from the controller's power-down state (met, 2.289 uA, 0.101 uA from VDDA, in the CI run
+       named in the README; 215.6 uA before the fix).
    * - R18
      - Full scale over mismatch spread 1.223 to 1.312 mA (sigma 1.9 percent) against 1.2544 to
        1.3056 mA, from the bias chain's small replicas.
@@ -204,7 +212,8 @@ in the README's table of results.
        eight units and the PMOS mirror 1:4. A gain sigma of 0.5 percent needs matched gates isolated
        from the pin, an architecture change.
      - ``full_scale_mismatch`` on the ``full_scale`` bench at tt, ss and ff over 10 samples
-       (missed: sigma 1.23, 1.48 and 1.11 percent at tt, ss and ff and 8 of 60 readings outside, against 1.8 to 2.1 percent before; pending with three recorded attempts in the design notes).
+       (missed: sigma 1.23, 1.48 and 1.11 percent at tt, ss and ff and 8 of 60 readings outside, against
+       1.8 to 2.1 percent before; pending with three recorded attempts in the design notes).
    * - R19
      - No row measured how far any source sits above saturation, and the units' drains sat at their
        vdsat at ss, -40 C while the notes claimed 0.15 V. The lower VBC device was one 2.75 um device.
@@ -212,7 +221,9 @@ in the README's table of results.
      - VBC is a stack of unit instances. A ``headroom`` bench prints the least VDS - VDSAT of the
        array and the bias. VBC cannot rise for the units without squeezing the binary cascodes into
        REF at ss, 85 C (``ref_match_hot``).
-     - ``headroom`` at tt, ss and ff (missed: -88.3, -71.1 and -88.0 mV at tt, ss and ff, against -59.5, -54.0 and -51.6 mV on the same bench with the signed-off bias; pending with three recorded attempts in the design notes), and in ``make crossings``.
+     - ``headroom`` at tt, ss and ff (missed: -88.3, -71.1 and -88.0 mV at tt, ss and ff, against -59.5,
+       -54.0 and -51.6 mV on the same bench with the signed-off bias; pending with three recorded
+       attempts in the design notes), and in ``make crossings``.
    * - R20
      - The warm wake was judged at one EN phase and never at ss, 85 C, 1.71 V, and the output
        overshot by 17 percent at 189 ns because IREF had no path until VBC rose.
@@ -221,12 +232,15 @@ in the README's table of results.
        and VBC's feed 80 uA. The warm wake-up has its own bench from the state after a cold start,
        at both EN phases.
      - ``warm_wake``, ``warm_rdy_order`` at every corner and sample, ``warm_wake_hot`` and
-       ``warm_rdy_order_hot`` at ss, 85 C, 1.71 V, and the printed ``warm_overshoot`` (met: 350.6 ns at worst and at ss, 85 C, 1.71 V, where 350.2 ns was read at one EN phase before; RDY margin at least 19.1 ns; no overshoot, where 17 percent was read before).
+       ``warm_rdy_order_hot`` at ss, 85 C, 1.71 V, and the printed ``warm_overshoot`` (met: 350.6 ns at
+       worst and at ss, 85 C, 1.71 V, where 350.2 ns was read at one EN phase before; RDY margin at least
+       19.1 ns; no overshoot, where 17 percent was read before).
    * - R21
      - ``carry`` read 0 ns when the output never stepped.
      - high
      - The measurement fails when any 127/128 step is under 0.9 LSB.
-     - A unit test with one dead step (met), and ``carry_settle`` at every corner (met, 0.705 ns at worst).
+     - A unit test with one dead step (met), and ``carry_settle`` at every corner (met, 0.705 ns at
+       worst).
    * - R22
      - ``make check`` ran signoff with the machine's own python3 and numpy, and ``.ci/run`` installed
        no python3-venv.
@@ -252,13 +266,16 @@ in the README's table of results.
        one. The controller writes bits only (the trial bit clears and the bits under it set), and the
        model's latch integrates from the fall of INT_RST to the strobe.
      - At tt without mismatch the calibrated INL is 0.026 LSB against a raw 0.127 LSB (the model run
-       of the ``agree`` bench in the CI run named in the README, read with the model's endpoint fit). ``inl_cal`` at every corner and sample: met, 0.196, 0.240 and 0.180 LSB at worst at tt, ss and ff (0.237, 0.255 and 0.269 in the CI run of 959abf3). ``ctrl_bench`` expects the
-       nearest code (met, 0 failures), and the planted search fault fails it. The aim of 0.2 LSB at
+       of the ``agree`` bench in the CI run named in the README, read with the model's endpoint fit).
+       ``inl_cal`` at every corner and sample: met, 0.196, 0.240 and 0.180 LSB at worst at tt, ss and ff
+       (0.237, 0.255 and 0.269 in the CI run of 959abf3). ``ctrl_bench`` expects the
+       nearest code (met, 0 failures), and the planted search fault fails it (203 failed checks). The aim
+       of 0.2 LSB at
        every corner and sample is missed at ss, set by binary bits 3 and 4, which the calibration
        does not trim (pending row ``inl_cal_aim``).
    * - R24
      - ``model_agree`` ran with every trim at 8, so a slip in the CAL tables, the mirror or the trim
-       wiring would pass, and its 0.181 LSB was a full-scale difference of 1 uA that nobody had named.
+       wiring would pass, and its 0.181 LSB was a full-scale difference of 1 uA not yet traced.
      - medium
      - The 1 uA was the bench: VBN sat 0.653 mV low in the code-0 window after the run's opening
        full-scale toggling; the bench now rests at code 0 first. Every window ends clear of clock and
@@ -268,7 +285,9 @@ in the README's table of results.
        apart.
      - ``model_agree`` (locked row unchanged), ``model_agree_cal`` at tt, ``model_agree_cal_mismatch``
        at two samples, ``model_agree_draws`` (unary cell 1 in both decks) and the printed gain and
-       residual rows: met, 0.0111 LSB with the trims at 8 (0.181 LSB before), 0.0065 LSB calibrated, 0.0092 and 0.0104 LSB at the two samples, whose draws differ by 0.0126 and 0.0109 LSB; gain 0.0187 and residual 0.0049 LSB at trim 8, 0.0101 and 0.0049 LSB calibrated.
+       residual rows: met, 0.0111 LSB with the trims at 8 (0.181 LSB before), 0.0065 LSB calibrated,
+       0.0092 and 0.0104 LSB at the two samples, whose draws differ by 0.0126 and 0.0109 LSB; gain 0.0187
+       and residual 0.0049 LSB at trim 8, 0.0101 and 0.0049 LSB calibrated.
    * - R25
      - The model's parameter reader checked only that each cell lay between 28 and 36 LSB, so two
        trim bits swapped in the DC deck would pass.
@@ -292,7 +311,9 @@ in the README's table of results.
        (``profile.txt``) and saves only the nodes that figures read. The ss iterations came from the
        start: the deck started at full supply and ngspice's transient operating point left the
        circuit in a costly state (and twice never ended, D6). The supplies now ramp from 0 over 10 ns.
-     - Each bench's CPU minutes in the CI run named in the README: startup met, 7.2 to 9.3 CPU minutes a run against 10 (22.5 wall minutes a run in the CI run of 959abf3); the whole CI 26.2 minutes of wall time (met) and 153.3 CPU minutes, over its 150 and pending (316.8 and 50.6 minutes before).
+     - Each bench's CPU minutes in the CI run named in the README: startup met, 7.2 to 9.3 CPU minutes a
+       run against 10 (22.5 wall minutes a run in the CI run of 959abf3); the whole CI 26.2 minutes of
+       wall time (met) and 153.3 CPU minutes, over its 150 and pending (316.8 and 50.6 minutes before).
    * - R29
      - The benches simulated a netlist that python/grovedac/gates.py rebuilt from yosys with a
        latch-and-AND clock gate, not the controller that the flow timed.
@@ -301,7 +322,8 @@ in the README's table of results.
        (``spice/grovedac_ctrl.cdl``, ``make netlist``) with the flow's dlclkp and clock tree, and the
        converter is gone.
      - ``flow_netlist`` (the flow's own netlist against the committed one, met, 0 differences), and
-       ``warm``, ``power`` and ``pdown`` on that netlist: met, ``pd_current`` 2.289 uA at ff, ``power`` 3.329 mW at tt and ``warm_wake`` 350.6 ns at worst. No gate-level run with back-annotated
+       ``warm``, ``power`` and ``pdown`` on that netlist: met, ``pd_current`` 2.289 uA at ff, ``power``
+       3.329 mW at tt and ``warm_wake`` 350.6 ns at worst. No gate-level run with back-annotated
        delays was made (pending row ``gate_level_timing``).
    * - R30
      - The SFDR rows took the settled value of each sample, without cell delay, skew, glitch charge or
@@ -309,7 +331,8 @@ in the README's table of results.
      - medium
      - The README and the datasheet call them a static SFDR. The ``dynamic`` bench adds to the model's
        tone each cell's switching delay from the datapath deck at the same corner.
-     - ``sfdr_dynamic`` (stretch): 67.78, 67.78 and 67.79 dBc at tt, ss and ff without mismatch. ``make tone`` on the tree of commit 0e7ad9f: 59.61 dBc over
+     - ``sfdr_dynamic`` (stretch): 67.78, 67.78 and 67.79 dBc at tt, ss and ff without mismatch. ``make
+       tone`` on the tree of commit 0e7ad9f: 59.61 dBc over
        256 samples (25 cycles), against 58.54 dBc from the model at trim 8 and 58.92 dBc calibrated.
        Glitch charge and clock feedthrough are still not in the dynamic figure.
    * - D5
@@ -319,7 +342,8 @@ in the README's table of results.
      - high
      - CTS runs without insertion-delay balancing and dummy loads, and the hold repair takes the
        skew.
-     - ``pd_current`` on ``pdown`` at ff, 85 C: met, 2.289 uA (5.17 uA before). ``flow_hold_slow`` and ``flow_hold_fast``, and
+     - ``pd_current`` on ``pdown`` at ff, 85 C: met, 2.289 uA (5.17 uA before). ``flow_hold_slow`` and
+       ``flow_hold_fast``, and
        ``warm`` with mismatch at every corner.
    * - D6
      - The startup deck found no operating point at full supply and fell back to the transient

@@ -36,6 +36,16 @@ def test_cpu_from_ngspice_and_command_benches(tmp_path):
     assert groups["model"] == [1, pytest.approx(40 / 60), pytest.approx(0.5), 1]
 
 
+def test_fault_runs_count_to_their_fault(tmp_path):
+    run(tmp_path, "spec/model/tt_sample_1/command.log", 1000, 20, "model: ngspice and the model took 12.0 CPU seconds\n")
+    run(tmp_path, "faults/binary_unit_missing/patch.log", 1000, 6)
+    run(tmp_path, "faults/binary_unit_missing/run/spec/model/tt_sample_1/command.log", 1000, 30,
+        "model: ngspice and the model took 24.0 CPU seconds\n")
+    groups = run_minutes(tmp_path)
+    assert groups["model"] == [1, pytest.approx(20 / 60), pytest.approx(0.2), 1]
+    assert groups["faults/binary_unit_missing"] == [2, pytest.approx(36 / 60), pytest.approx(0.4), 1]
+
+
 def test_unfinished_run_fails(tmp_path):
     run(tmp_path, "spec/startup/tt/run.log", 1000, 60)
     (tmp_path / "spec/startup/tt/run.log").unlink()

@@ -28,14 +28,21 @@ def cpu_seconds(log):
 
 def run_minutes(folder):
     """Runs, wall minutes, CPU minutes and runs that report CPU, of every finished tool run under folder,
-    grouped by bench (or by check outside spec/)."""
+    grouped by bench, by planted fault (with the benches it runs on its patched copy), or by check
+    outside spec/."""
     groups = defaultdict(lambda: [0, 0.0, 0.0, 0])
     for command in sorted(Path(folder).rglob("*.cmd")):
         log = command.with_suffix("")
         if not log.exists():
             raise ValueError(f"{command}: the run never wrote {log.name}")
         parts = command.relative_to(folder).parts
-        group = parts[parts.index("spec") + 1] if "spec" in parts[:-2] else "/".join(parts[:-1]) or "."
+        if parts[0] == "faults" and len(parts) > 2:
+            # every run of a planted fault, its patched benches included, counts to that fault
+            group = "/".join(parts[:2])
+        elif "spec" in parts[:-2]:
+            group = parts[parts.index("spec") + 1]
+        else:
+            group = "/".join(parts[:-1]) or "."
         groups[group][0] += 1
         groups[group][1] += max(0.0, log.stat().st_mtime - command.stat().st_mtime) / 60
         seconds = cpu_seconds(log)

@@ -128,24 +128,27 @@ compare the model with the transistors at tt, with the trims at 8 (`model_agree`
 the trims that the model's search chose, without mismatch and at two mismatch samples whose draws
 both decks share (`model_agree_draws` compares unary cell 1 in both). Outside CI, `make tone` played
 256 samples of a full-scale tone (25 cycles, 19.53 MHz) through the core on transistors at tt with
-the extracted array and trims at mid code: 59.61 dBc on the trees of commits 0e7ad9f and b9c212f, against 58.54
-dBc from the model at trim 8 and 58.92 dBc calibrated for the same record, and 58.89 dBc from the
-ideal codes.
+the extracted array and trims at mid code: 59.61 dBc on the trees of commits 0e7ad9f and b9c212f,
+against 58.54 dBc from the model at trim 8 and 58.92 dBc calibrated for the same record, and 58.89
+dBc from the ideal codes.
 
 CPU and wall minutes of each bench in that run, summed over its runs from the run folders (each
-single-threaded run, up to eight at once on 8 cores). CPU is what ngspice reports as its analysis
-time, or what a command bench reports for ngspice and the model; the flow, the controller benches,
-Magic, netgen and the faults report none, and their wall minutes are given.
+single-threaded run, up to eight at once on 8 cores) by `python -m grovedac.runtimes`, whose grouping
+was corrected after the run to count each planted fault's benches to the fault; the CI log printed
+the same totals with the faults' model and codes runs counted to those benches. CPU is what ngspice
+reports as its analysis time, or what a command bench reports for ngspice and the model; the flow,
+the controller benches, Magic, netgen and the post scripts report none, and their wall minutes are
+given.
 
 | Bench | Runs | CPU minutes | Wall minutes |
 | --- | --- | --- | --- |
 | startup | 6 | 49.87 (7.22 to 9.25 a run) | 50.24 |
 | warm | 8 | 35.15 | 37.48 |
 | power | 1 | 10.15 | 10.47 |
-| codes | 6 | 9.88 | 10.17 |
-| model | 30 | 7.41 (5.7 to 13.9 s a run) | 7.55 |
 | frontend | 4 | 6.97 | 7.21 |
 | carry | 3 | 6.51 | 6.67 |
+| codes | 3 | 5.97 | 6.13 |
+| model | 30 | 4.18 (5.7 to 13.9 s a run) | 4.27 |
 | agree | 3 | 3.76 | 3.77 |
 | pdown | 1 | 3.42 | 3.75 |
 | array_dc, grovedac and unary_array | 36 | 3.44 | 4.62 |
@@ -158,9 +161,11 @@ Magic, netgen and the faults report none, and their wall minutes are given.
 | latch_offset | 30 | 0.02 | 0.48 |
 | headroom | 3 | 0.01 | 0.16 |
 | flow | 1 | not reported | 2.76 |
-| ctrl_bench and ctrl_reset | 2 | not reported | 0.30 |
-| planted faults of grovedac (thermometer gate, binary unit, search sign) | 3 | not reported | 2.60, 1.75, 0.31 |
-| the array's extraction (for grovedac, its faults and unary_array), unary_array's DRC and LVS, its fault | | not reported | 0.19 |
+| ctrl_bench and ctrl_reset | 2 | not reported | under 0.01 |
+| fault: thermometer gate (codes at three corners) | | 3.92 | 6.67 |
+| fault: binary unit (layout, extraction, model at 30 samples) | | 3.23 | 5.05 |
+| fault: search sign (d_cosim library, ctrl_bench) | | not reported | 0.60 |
+| the array's extraction for grovedac and unary_array, unary_array's DRC and LVS, its fault | | not reported | 0.16 |
 | sum | | 140.11 reported | 155.16 |
 
 GNU time gave 9,016.5 s user and 179.0 s system, 153.3 CPU minutes, for the whole `make check`, in
