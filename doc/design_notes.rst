@@ -481,8 +481,8 @@ cells. Each point starts from its neighbour, which needs ``reltol=1e-5`` to hold
 cold, so the deck clears it after the netlist is read, and the circuit and its mismatch draws stay as
 read. The sweeps take about 2,000 Newton iterations where the 134 cold operating points took about
 13,800. A run of the bench costs 5.1 to 14.2 CPU seconds at every corner and sample (30 fixed-seed
-samples and the three corners, ``signoff sim`` on commit f46380b), and 5.7 to 13.9 in the CI run of
-b9c212f, against 68.8 on average and 128 at most in the CI run of 959abf3. The figures agree with
+samples and the three corners, ``signoff sim`` on commit f46380b), 5.7 to 13.9 in the CI run of
+b9c212f and 7.1 to 22.5 in that of 499f90b, against 68.8 on average and 128 at most in the CI run of 959abf3. The figures agree with
 the cold operating points to the printed digit.
 
 The parameter reader fails a table in which any trim step, code k+1 less code k of a cell's CAL or
@@ -689,7 +689,10 @@ samples (tree of commit b9c212f, two to six simulations on the machine) read:
 Inside CI, with eight simulations at once, each run's CPU time grows with the load on the shared
 cache: the CI run of b9c212f read 7.48 and 7.22 CPU minutes at tt, 8.22 and 8.65 at ss and 9.25 and
 8.99 at ff, within the budget of 10 a run, where the CI run of 959abf3 had taken 22.5 wall minutes a
-run. Earlier attempts with solver settings are below, and none is kept.
+run. The CI run of 499f90b an hour later, on the same decks with the same figures and nothing else
+on the machine, read 10.86 and 10.54 at tt, 11.56 and 11.53 at ss and 12.01 and 12.34 at ff, and
+every other bench about a third more as well. The budget therefore holds only on the faster machine,
+and stays on the pending list; a margin against that spread needs about a third less work a run. Earlier attempts with solver settings are below, and none is kept.
 
 .. list-table::
    :header-rows: 1

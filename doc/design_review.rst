@@ -1,15 +1,15 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, by reading it against the specification and working
-concrete cases through it. A second reading added cases S1 to S3. After the first cut landed, its netlists and waveforms were
-read and the changed plan reviewed again, which added R11 to R16. D1 was found later in the runs of the
-drawn array, and D2 and D3 while the model and the synthesised controller were built. The signed-off
-macro was reviewed against what a user meets beyond the sign-off, which added R17 to R30. R17 to R27,
-R29 and R30 are closed or recorded below, D4 to D6 were found on the way, and R28 (the array's
-centroid and wiring) is open. Each finding below gives the
-failing case, its severity, the fix, the test or run that covers it and its status in the run named
-in the README's table of results.
+The architecture was reviewed before any design work, by reading it against the specification and
+working concrete cases through it. A second reading added cases S1 to S3. After the first cut landed,
+its netlists and waveforms were read and the changed plan reviewed again, which added R11 to R16. D1
+was found later in the runs of the drawn array, and D2 and D3 while the model and the synthesised
+controller were built. The signed-off macro was reviewed against what a user meets beyond the sign-off,
+which added R17 to R30. R17 to R27, R29 and R30 are closed or recorded below (R27's budget still
+pending), D4 to D6 were found on the way, and R28 (the array's centroid and wiring) is open. Each
+finding below gives the failing case, its severity, the fix, the test or run that covers it and its
+status in the run named in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -150,10 +150,12 @@ in the README's table of results.
      - Budget in CPU minutes over every run, faults included: startup 10 a run, CI 150 in all. The
        startup_tt row is dropped. The time points of each phase were counted before anything was
        changed.
-     - CPU minutes of each bench in the README, from the CI run (startup met, 7.2 to 9.3 CPU minutes a
-       run; the model bench 13.9 CPU seconds in its longest run; 153.3 CPU minutes in all, over the 150
-       and pending, in 26.2 minutes of wall time; the CI run of 959abf3 took 22.5 wall minutes a startup
-       run, 316.8 CPU minutes and 50.6 minutes). Bypass, a looser reltol and more damping (xmu=0.4) were
+     - CPU minutes of each bench in the README, from the CI run (not met in the run named there:
+       startup 10.5 to 12.3 CPU minutes a run, 203.0 CPU minutes in all and 35.0 minutes of wall time,
+       pending; met in the run of b9c212f an hour earlier on the same decks: startup 7.2 to 9.3, 153.3
+       CPU minutes in all, over its 150, and 26.2 minutes; the model bench 22.5 and 13.9 CPU seconds in
+       its longest run; the CI run of 959abf3 took 22.5 wall minutes a startup run, 316.8 CPU minutes
+       and 50.6 minutes). Bypass, a looser reltol and more damping (xmu=0.4) were
        tried and rejected, with their effects in the design notes.
    * - R15
      - With a reach of 1 LSB each way, a doubled extra LSB is trimmed out to about 0.85 LSB of INL,
@@ -302,7 +304,8 @@ in the README's table of results.
      - medium
      - Three DC sweeps, trim code inner and cell outer, each point from its neighbour, with INTN held,
        reltol 1e-5 and HSPICE compatibility cleared after the netlist is read.
-     - The model bench's own CPU count: met, 5.7 to 13.9 CPU seconds a run over the 30 runs, against 30.
+     - The model bench's own CPU count: met, 7.1 to 22.5 CPU seconds a run over the 30 runs in the CI
+       run named in the README, and 5.7 to 13.9 in that of b9c212f, against 30.
    * - R27
      - The startup bench took 22.5 wall minutes a run inside the CI run of 959abf3, and CI 50.6
        minutes of wall time; ss windows took 7 to 12 Newton iterations a point.
@@ -311,9 +314,12 @@ in the README's table of results.
        (``profile.txt``) and saves only the nodes that figures read. The ss iterations came from the
        start: the deck started at full supply and ngspice's transient operating point left the
        circuit in a costly state (and twice never ended, D6). The supplies now ramp from 0 over 10 ns.
-     - Each bench's CPU minutes in the CI run named in the README: startup met, 7.2 to 9.3 CPU minutes a
-       run against 10 (22.5 wall minutes a run in the CI run of 959abf3); the whole CI 26.2 minutes of
-       wall time (met) and 153.3 CPU minutes, over its 150 and pending (316.8 and 50.6 minutes before).
+     - Each bench's CPU minutes in the CI run named in the README: startup 10.5 to 12.3 CPU minutes a
+       run against 10, the whole CI 203.0 CPU minutes and 35.0 minutes of wall time (not met, pending).
+       The run of b9c212f an hour earlier, on the same decks with the same figures, read 7.2 to 9.3 a
+       startup run, 153.3 CPU minutes and 26.2 minutes, so the machine's speed moves every bench by
+       about a third, and the budget holds only on the faster machine (22.5 wall minutes a startup
+       run, 316.8 CPU minutes and 50.6 minutes in the CI run of 959abf3).
    * - R29
      - The benches simulated a netlist that python/grovedac/gates.py rebuilt from yosys with a
        latch-and-AND clock gate, not the controller that the flow timed.

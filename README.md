@@ -31,7 +31,9 @@ RTL and gives the static linearity over all 256 codes and the static SFDR.
 
 ## Results
 
-All figures are from one run of `.ci/run` on a clean clone of commit b9c212f (2026-12-23), with the
+All figures are from one run of `.ci/run` on a clean clone of commit 499f90b (2026-12-23), the last
+commit that changed anything CI runs; every figure of its sign-off equals, digit for digit, that of
+the run on commit b9c212f an hour earlier, and only the times differ (below). The runs have the
 unary array extracted from its layout (C only), every other block on the schematic with junction
 areas and estimated wire loads, and the controller through d_cosim in the startup bench and on the
 routed netlist of the kit's standard cells in `warm`, `power` and `pdown`. The model rows are the
@@ -132,53 +134,58 @@ the extracted array and trims at mid code: 59.61 dBc on the trees of commits 0e7
 against 58.54 dBc from the model at trim 8 and 58.92 dBc calibrated for the same record, and 58.89
 dBc from the ideal codes.
 
-CPU and wall minutes of each bench in that run, summed over its runs from the run folders (each
-single-threaded run, up to eight at once on 8 cores) by `python -m grovedac.runtimes`, whose grouping
-was corrected after the run to count each planted fault's benches to the fault; the CI log printed
-the same totals with the faults' model and codes runs counted to those benches. CPU is what ngspice
-reports as its analysis time, or what a command bench reports for ngspice and the model; the flow,
-the controller benches, Magic, netgen and the post scripts report none, and their wall minutes are
-given.
+CPU and wall minutes of each bench in the run of 499f90b, summed over its runs from the run folders
+(each single-threaded run, up to eight at once on 8 cores) by `python -m grovedac.runtimes`, which
+counts each planted fault's benches to the fault. CPU is what ngspice reports as its analysis time,
+or what a command bench reports for ngspice and the model; the flow, the controller benches, Magic,
+netgen and the post scripts report none, and their wall minutes are given. The last column is the
+CPU of the same bench in the run of b9c212f, whose report counted the faults' model and codes runs
+to those benches; the figures here are regrouped from its run folders.
 
-| Bench | Runs | CPU minutes | Wall minutes |
-| --- | --- | --- | --- |
-| startup | 6 | 49.87 (7.22 to 9.25 a run) | 50.24 |
-| warm | 8 | 35.15 | 37.48 |
-| power | 1 | 10.15 | 10.47 |
-| frontend | 4 | 6.97 | 7.21 |
-| carry | 3 | 6.51 | 6.67 |
-| codes | 3 | 5.97 | 6.13 |
-| model | 30 | 4.18 (5.7 to 13.9 s a run) | 4.27 |
-| agree | 3 | 3.76 | 3.77 |
-| pdown | 1 | 3.42 | 3.75 |
-| array_dc, grovedac and unary_array | 36 | 3.44 | 4.62 |
-| driver_cross | 3 | 1.05 | 1.09 |
-| bias_settle | 3 | 0.91 | 1.01 |
-| datapath | 3 | 0.63 | 0.67 |
-| dynamic | 3 | 0.60 | 0.62 |
-| full_scale | 30 | 0.17 | 1.03 |
-| ref_match | 4 | 0.14 | 0.26 |
-| latch_offset | 30 | 0.02 | 0.48 |
-| headroom | 3 | 0.01 | 0.16 |
-| flow | 1 | not reported | 2.76 |
-| ctrl_bench and ctrl_reset | 2 | not reported | under 0.01 |
-| fault: thermometer gate (codes at three corners) | | 3.92 | 6.67 |
-| fault: binary unit (layout, extraction, model at 30 samples) | | 3.23 | 5.05 |
-| fault: search sign (d_cosim library, ctrl_bench) | | not reported | 0.60 |
-| the array's extraction for grovedac and unary_array, unary_array's DRC and LVS, its fault | | not reported | 0.16 |
-| sum | | 140.11 reported | 155.16 |
+| Bench | Runs | CPU minutes | Wall minutes | CPU minutes, run of b9c212f |
+| --- | --- | --- | --- | --- |
+| startup | 6 | 68.97 (10.54 to 12.34 a run) | 69.49 | 49.87 (7.22 to 9.25 a run) |
+| warm | 8 | 46.75 | 49.78 | 35.15 |
+| power | 1 | 13.09 | 13.45 | 10.15 |
+| frontend | 4 | 8.86 | 9.13 | 6.97 |
+| codes | 3 | 6.83 | 7.02 | 5.97 |
+| carry | 3 | 6.51 | 6.68 | 6.51 |
+| model | 30 | 6.34 (7.1 to 22.5 s a run) | 6.45 | 4.18 (5.7 to 13.9 s a run) |
+| agree | 3 | 6.09 | 6.12 | 3.76 |
+| pdown | 1 | 4.44 | 4.77 | 3.42 |
+| array_dc, grovedac and unary_array | 36 | 4.57 | 5.99 | 3.44 |
+| driver_cross | 3 | 1.06 | 1.10 | 1.05 |
+| bias_settle | 3 | 0.99 | 1.09 | 0.91 |
+| dynamic | 3 | 0.78 | 0.80 | 0.60 |
+| datapath | 3 | 0.73 | 0.77 | 0.63 |
+| full_scale | 30 | 0.27 | 1.29 | 0.17 |
+| ref_match | 4 | 0.19 | 0.35 | 0.14 |
+| latch_offset | 30 | 0.02 | 0.54 | 0.02 |
+| headroom | 3 | 0.01 | 0.21 | 0.01 |
+| flow | 1 | not reported | 3.14 | not reported |
+| ctrl_bench and ctrl_reset | 2 | not reported | under 0.01 | not reported |
+| fault: thermometer gate (codes at three corners) | | 6.41 | 10.96 | 3.92 |
+| fault: binary unit (layout, extraction, model at 30 samples) | | 4.20 | 6.58 | 3.23 |
+| fault: search sign (d_cosim library, ctrl_bench) | | not reported | 0.85 | not reported |
+| the array's extraction for grovedac and unary_array, unary_array's DRC and LVS, its fault | | not reported | 0.19 | not reported |
+| sum | | 187.11 reported | 206.77 | 140.11 reported |
 
-GNU time gave 9,016.5 s user and 179.0 s system, 153.3 CPU minutes, for the whole `make check`, in
-26.2 minutes of wall time, against 316.8 CPU minutes and 50.6 minutes in the CI run of 959abf3. The
-startup bench meets its 10 CPU minutes a run and the model bench its 30 CPU seconds a run. The wall
-time meets its 30 minutes; the CPU sum is 3.3 minutes over its 150, which stays on `signoff/pending`.
+GNU time gave 11,963.8 s user and 215.4 s system, 203.0 CPU minutes, for the whole `make check`, in
+35.0 minutes of wall time. The run of b9c212f, on a tree that simulates the same decks, took 153.3
+CPU minutes and 26.2 minutes, and the CI run of 959abf3 316.8 CPU minutes and 50.6 minutes. The same
+work cost about a third more CPU in the later run, in every bench alike, with nothing else running
+on the machine, so the machine's speed moves the budgets by that much. The model bench meets its 30
+CPU seconds a run in both runs. The startup bench met its 10 CPU minutes a run in the run of b9c212f
+and missed it in this one (12.34 at ff sample 2); the CPU sum (150) and the wall time (30 minutes)
+were missed in this one. All three stay on `signoff/pending`.
 
 ## Release
 
 `signoff run --release` was not run on this tree: two rows of grovedac stand in `signoff/pending`
-(`full_scale_mismatch` and `headroom`), so no release can be cut. The pending list also holds four
-items of the project's own: the CI budget of 150 CPU minutes, the gate-level timing of the
-controller, the controller's missing junction leakage, and the aim of 0.2 LSB for `inl_cal`.
+(`full_scale_mismatch` and `headroom`), so no release can be cut. The pending list also holds five
+items of the project's own: the startup bench's budget of 10 CPU minutes a run, the CI budget of 150
+CPU minutes and 30 minutes of wall time, the gate-level timing of the controller, the controller's
+missing junction leakage, and the aim of 0.2 LSB for `inl_cal`.
 
 ## Use
 
