@@ -7,12 +7,13 @@ COSIM := $(BUILD)/cosim/grovedac_cosim.so
 BENCH := $(BUILD)/ctrl/ctrl_bench
 RESET := $(BUILD)/ctrl/ctrl_reset.vvp
 STIMULUS := $(BUILD)/stimulus/startup.txt
-LAYOUT := $(BUILD)/layout/unary_array.gds
+LAYOUTS := unary_array
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 KIT_CDL := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
 NETLIST := spice/grovedac_ctrl.cdl
 STATES := $(BUILD)/ctrl/grovedac_ctrl_ready.ic
 
+.PHONY: $(addprefix layout-,$(LAYOUTS)) $(addprefix picture-,$(LAYOUTS))
 .PHONY: all typical startup_mismatch crossings tone noise tables stimulus cosim cells ctrl_bench ctrl_reset flow netlist layout picture plots test check clean
 
 all: $(VENV) tables stimulus cosim cells $(BENCH) $(RESET) layout
@@ -99,12 +100,16 @@ $(MODEL): $(RTL) model/grovedac_model.sv
 		-o ../grovedac_model $(RTL) model/grovedac_model.sv > $(BUILD)/model/verilator.log 2>&1 \
 		|| { cat $(BUILD)/model/verilator.log; exit 1; }
 
-# the drawn array; it takes a second, so it is always redrawn
-layout: | $(VENV)
-	$(PYTHON) layout/unary_array.py $(LAYOUT)
+# the drawn blocks; they take a second each, so they are always redrawn
+layout: $(addprefix layout-,$(LAYOUTS))
 
-picture: layout
-	klayout -zz -r layout/picture.py -rd GDS=$(LAYOUT) -rd PNG=doc/unary_array.png
+$(addprefix layout-,$(LAYOUTS)): layout-%: | $(VENV)
+	$(PYTHON) layout/$*.py $(BUILD)/layout/$*.gds
+
+picture: $(addprefix picture-,$(LAYOUTS))
+
+$(addprefix picture-,$(LAYOUTS)): picture-%: layout-%
+	klayout -zz -r layout/picture.py -rd GDS=$(BUILD)/layout/$*.gds -rd PNG=doc/$*.png
 
 # around the model of the array at tt without mismatch, each cell moved to the bench's own targets
 ctrl_bench: $(BENCH)

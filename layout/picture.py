@@ -10,4 +10,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(PNG, 1600, 380)
+# the array is long and low; the other blocks pass their own size
+view.save_image(PNG, int(globals().get("WIDTH", 1600)), int(globals().get("HEIGHT", 380)))
