@@ -13,7 +13,11 @@ from devices import LAYER, STUB, TRACK, box, cut, label, library, mos, poly_cont
 FINGER_WIDTH, FINGER_LENGTH = 4.0, 1.0
 STRIP = 0.29
 PITCH_QUAD = FINGER_LENGTH + STRIP
-QUAD_EDGE = 2 * PITCH_QUAD + STRIP / 2
+DIFF_EDGE = PITCH_QUAD + STRIP / 2
+DUMMY_INNER = DIFF_EDGE + 0.27
+DUMMY_GATE = DUMMY_INNER + STRIP + FINGER_LENGTH / 2
+DUMMY_OUTER = DUMMY_INNER + 2 * STRIP + FINGER_LENGTH
+JOG_X = 1.7
 TAIL_Y = 0.8
 ROW2_Y = 4.3
 ROW1_Y = ROW2_Y + FINGER_WIDTH + 3.3
@@ -77,31 +81,33 @@ def tap_strip(cell, x0, y0, x1, y1):
 
 
 # contacted diffusion strip of the quad
-def quad_strip(cell, x, y0):
+def quad_strip(cell, x, y0, metal=True):
     count = int((FINGER_WIDTH - 0.29) / 0.36 + 1e-9) + 1
     rows = [snap(y0 + FINGER_WIDTH / 2 - (count - 1) * 0.18 + n * 0.36) for n in range(count)]
     for y in rows:
         cut(cell, "licon", x, y)
-        cut(cell, "mcon", x, y)
+        if metal:
+            cut(cell, "mcon", x, y)
     box(cell, "li", x - 0.085, rows[0] - 0.17, x + 0.085, rows[-1] + 0.17)
-    box(cell, "met1", x - 0.13, rows[0] - 0.145, x + 0.13, rows[-1] + 0.145)
+    if metal:
+        box(cell, "met1", x - 0.13, rows[0] - 0.145, x + 0.13, rows[-1] + 0.145)
     return rows[0] - 0.145, rows[-1] + 0.145
 
 
-# one row of the quad: dummy, finger, tail strip on the axis, finger, dummy; heads gives the
-# side of the input gates' contacts (+1 above, -1 below), the dummies' contacts on the other
-# side; each dummy has gate, source and drain on its neighbour's drain, so LVS drops it
+# one row of the quad: drain strip, finger, tail strip on the axis, finger, drain strip, and a
+# dummy finger on its own island either side with gate, source and drain on VSSA, so that LVS
+# drops it; heads gives the side of the input gates' contacts (+1 above, -1 below), the
+# dummies' contacts on the other side
 def quad_row(cell, y0, heads, contact_offset):
-    box(cell, "diff", -QUAD_EDGE, y0, QUAD_EDGE, y0 + FINGER_WIDTH)
-    strip_ends = {}
-    for x in (-2 * PITCH_QUAD, -PITCH_QUAD, 0, PITCH_QUAD, 2 * PITCH_QUAD):
-        strip_ends[x] = quad_strip(cell, x, y0)
+    box(cell, "diff", -DIFF_EDGE, y0, DIFF_EDGE, y0 + FINGER_WIDTH)
+    for x in (-PITCH_QUAD, 0, PITCH_QUAD):
+        quad_strip(cell, x, y0)
     inner_y = y0 - HEAD if heads < 0 else y0 + FINGER_WIDTH + HEAD
     outer_y = y0 + FINGER_WIDTH + HEAD if heads < 0 else y0 - HEAD
     contacts = {}
     for side in (-1, 1):
         # input finger, its contact shifted along the gate by contact_offset toward the axis
-        left = side * STRIP / 2 if side > 0 else -STRIP / 2 - FINGER_LENGTH
+        left = STRIP / 2 if side > 0 else -STRIP / 2 - FINGER_LENGTH
         centre = left + FINGER_LENGTH / 2
         bottom, top = min(y0 - 0.13, inner_y - 0.165), max(y0 + FINGER_WIDTH + 0.13, inner_y + 0.165)
         box(cell, "poly", left, bottom, left + FINGER_LENGTH, top)
@@ -109,22 +115,27 @@ def quad_row(cell, y0, heads, contact_offset):
         poly_contact(cell, x, inner_y)
         contacts[side] = snap(x)
 
-        # dummy finger tied to the drain strip and the outer strip
-        left = side * (PITCH_QUAD + STRIP / 2) if side > 0 else -PITCH_QUAD - STRIP / 2 - FINGER_LENGTH
-        centre = left + FINGER_LENGTH / 2
+        # dummy island
+        inner, outer = side * DUMMY_INNER, side * (DUMMY_INNER + 2 * STRIP + FINGER_LENGTH)
+        box(cell, "diff", inner, y0, outer, y0 + FINGER_WIDTH)
+        for x in (inner + side * STRIP / 2, outer - side * STRIP / 2):
+            quad_strip(cell, x, y0, metal=False)
+            box(cell, "li", x - 0.085, min(outer_y - 0.085, y0 + 0.2), x + 0.085, max(outer_y + 0.085, y0 + FINGER_WIDTH - 0.2))
+        centre = side * DUMMY_GATE
         bottom, top = min(y0 - 0.13, outer_y - 0.165), max(y0 + FINGER_WIDTH + 0.13, outer_y + 0.165)
-        box(cell, "poly", left, bottom, left + FINGER_LENGTH, top)
+        box(cell, "poly", centre - FINGER_LENGTH / 2, bottom, centre + FINGER_LENGTH / 2, top)
         poly_contact(cell, centre, outer_y)
-        drain, outer = side * PITCH_QUAD, side * 2 * PITCH_QUAD
-        box(cell, "met1", min(drain, outer) - 0.13, outer_y - 0.145, max(drain, outer) + 0.13, outer_y + 0.145)
-        for x in (drain, outer):
-            low, high = strip_ends[x]
-            stub(cell, x, outer_y, low if heads > 0 else high)
+        box(cell, "li", inner + side * (STRIP / 2 - 0.085), outer_y - 0.085, outer - side * (STRIP / 2 - 0.085), outer_y + 0.085)
+        if heads < 0:
+            stub(cell, centre, outer_y, VSSA_Y + 0.16)
+            via1(cell, centre, VSSA_Y)
+        else:
+            box(cell, "met1", centre, outer_y - 0.145, side * TAP_COLUMN_X, outer_y + 0.145)
     return contacts
 
 
 def quad(top):
-    box(top, "nsdm", -QUAD_EDGE - 0.125, ROW2_Y - 0.125, QUAD_EDGE + 0.125, ROW1_Y + FINGER_WIDTH + 0.125)
+    box(top, "nsdm", -DUMMY_OUTER - 0.125, ROW2_Y - 0.125, DUMMY_OUTER + 0.125, ROW1_Y + FINGER_WIDTH + 0.125)
     lower = quad_row(top, ROW2_Y, 1, -0.235)
     upper = quad_row(top, ROW1_Y, -1, 0.225)
 
@@ -132,10 +143,16 @@ def quad(top):
     row1_contact, row2_contact = ROW1_Y - HEAD, ROW2_Y + FINGER_WIDTH + HEAD
     gates = {"INP": [(upper[-1], row1_contact), (lower[1], row2_contact)],
              "INN": [(upper[1], row1_contact), (lower[-1], row2_contact)]}
-    # drains: row 1 from its inner strips, row 2 from its outer strips
-    middle1, middle2 = ROW1_Y + FINGER_WIDTH / 2, ROW2_Y + FINGER_WIDTH / 2
-    drains = {"drain_p": [(-PITCH_QUAD, middle1), (2 * PITCH_QUAD, middle2), (-RISER_X, None)],
-              "drain_n": [(PITCH_QUAD, middle1), (-2 * PITCH_QUAD, middle2), (RISER_X, None)]}
+
+    # drains: row 1 straight from its strips, row 2 through a jog past row 1's lines
+    jog_y = ROW2_Y + FINGER_WIDTH + 0.1
+    for side in (-1, 1):
+        stub(top, side * PITCH_QUAD, ROW2_Y + FINGER_WIDTH / 2, jog_y + 0.13)
+        box(top, "met1", side * (PITCH_QUAD - 0.13), jog_y - 0.13, side * (JOG_X + 0.13), jog_y + 0.13)
+    middle1 = ROW1_Y + FINGER_WIDTH / 2
+    drains = {"drain_p": [(-PITCH_QUAD, middle1), (JOG_X, jog_y - 0.13), (-RISER_X, None)],
+              "drain_n": [(PITCH_QUAD, middle1), (-JOG_X, jog_y - 0.13), (RISER_X, None)]}
+
     # every stub crosses the whole gap, so that the lines of the P and N nets are mirror images
     # and only the tracks' order differs
     for net, pins in (gates | drains).items():
