@@ -18,7 +18,7 @@ DUMMY_INNER = DIFF_EDGE + 0.27
 DUMMY_GATE = DUMMY_INNER + STRIP + FINGER_LENGTH / 2
 DUMMY_OUTER = DUMMY_INNER + 2 * STRIP + FINGER_LENGTH
 JOG_X = 1.7
-TAIL_Y = 0.8
+TAIL_Y = 1.3
 ROW2_Y = 4.3
 ROW1_Y = ROW2_Y + FINGER_WIDTH + 3.3
 HEAD = 0.4
@@ -168,7 +168,7 @@ def quad(top):
 
 
 def tail(top):
-    device = mos(2, 0.15, 2, "SDS")
+    device = mos(2, 0.15, 2, "SDS", gate_below=True)
     x0 = -device[1] / 2
     top.add(gdstk.Reference(device[0], (x0, TAIL_Y)))
     box(top, "nsdm", x0 - 0.125, TAIL_Y - 0.125, -x0 + 0.125, TAIL_Y + 2.125)
@@ -176,12 +176,15 @@ def tail(top):
         if role == "S":
             stub(top, x0 + x, TAIL_Y + y, 0)
 
-    # STROBE from the gate contact up the axis on met4
-    gate_x, gate_y = x0 - 0.33, TAIL_Y + 2.315
-    box(top, "met1", gate_x - 0.13, gate_y - 0.16, gate_x + 0.13, gate_y + 0.16)
-    cut(top, "via1", gate_x, gate_y)
-    box(top, "met2", gate_x - 0.185, gate_y - 0.185, gate_x + 0.185, gate_y + 0.185)
-    box(top, "met2", gate_x, gate_y - 0.15, 0, gate_y + 0.15)
+    # STROBE: the gate bar below the device, contacted at both ends so that the quad above sees
+    # it alike from either side, then up the axis on met4
+    gate_y = TAIL_Y - 0.315
+    box(top, "poly", -x0, gate_y - 0.165, -x0 + 0.495, gate_y + 0.165)
+    poly_contact(top, -x0 + 0.33, gate_y)
+    for gate_x in (x0 - 0.33, -x0 + 0.33):
+        via1(top, gate_x, gate_y)
+        box(top, "met2", gate_x - 0.185, gate_y - 0.185, gate_x + 0.185, gate_y + 0.185)
+    box(top, "met2", x0 - 0.33, gate_y - 0.15, -x0 + 0.33, gate_y + 0.15)
     via_stack(top, 0, gate_y)
     box(top, "met4", -0.25, gate_y, 0.25, CHANNEL[STROBE_TRACK])
     via_stack(top, 0, CHANNEL[STROBE_TRACK])
