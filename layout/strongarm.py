@@ -4,7 +4,7 @@ from pathlib import Path
 
 import gdstk
 
-from devices import LAYER, STUB, TRACK, box, cut, label, library, mos, poly_contact, snap, tap
+from devices import STUB, TRACK, box, cut, label, library, mos, poly_contact, snap, tap
 
 # the block is mirrored about x = 0: the N side (reset_b, reset, CMP) is drawn once at x > 0 in
 # the half cell, and the P side (set_b, set, cmp_b) is its mirror image
@@ -295,7 +295,7 @@ def half():
     for net, xs in local.items():
         track(cell, min(xs), max(xs), CHANNEL[LOCAL_TRACK[net]])
 
-    # shields either side of the latch's crossing, tied to the middle substrate tap
+    # shields either side of each crossing, tied to the middle substrate tap
     stub(cell, SHIELD_X, NMOS_Y + 0.5, CHANNEL[max(SHIELD_TRACKS)] + 0.16)
     for index, end in SHIELD_TRACKS.items():
         track(cell, 0, end, CHANNEL[index])
