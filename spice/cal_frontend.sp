@@ -41,9 +41,4 @@ xdummy_np INTN INTRST INTN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 a
 * integrators
 xcap_p CAL VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF, 0.5 uA gives 40 mV in 100 ns with the bus
 xcap_n INTN VSSA sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* wire est
-cwire_ref REF VSSA 20f
-cwire_cal CAL VSSA 10f
-cwire_intn INTN VSSA 10f
 .ends cal_frontend
