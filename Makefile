@@ -109,7 +109,7 @@ $(addprefix layout-,$(LAYOUTS)): layout-%: | $(VENV)
 picture: $(addprefix picture-,$(LAYOUTS))
 
 $(addprefix picture-,$(LAYOUTS)): picture-%: layout-%
-	klayout -zz -r layout/picture.py -rd GDS=$(BUILD)/layout/$*.gds -rd PNG=doc/$*.png
+	klayout -zz -r layout/picture.py -rd GDS=$(BUILD)/layout/$*.gds -rd PNG=doc/$*.png $(if $(filter cal_frontend,$*),-rd WIDTH=600 -rd HEIGHT=1040)
 
 # around the model of the array at tt without mismatch, each cell moved to the bench's own targets
 ctrl_bench: $(BENCH)

@@ -5,10 +5,10 @@ import gdstk
 
 from devices import CONNECTOR, Channel, Row, box, connect, cut, label, library, mos, poly_contact, snap, tap
 
-# mirror: 24 fingers of 18.75/4.5 a side in four rows of 12, a dummy finger at each row end and
-# a dummy row outside each row, then the well tap ring
+# mirror fingers, 24 a side in four rows of 12, with a dummy finger at each row end and a dummy
+# row outside each row
 # Fingers of 28.125 in two rows left the middle of each finger over 15 um from every n tap
-# (LU.3), so each side is split into 24 fingers in two blocks of two rows.
+# (LU.3), so each side is split into 24 fingers of 18.75 in two blocks of two rows.
 FINGER_WIDTH, FINGER_LENGTH = 18.75, 4.5
 PITCH = FINGER_LENGTH + 0.29
 FINGERS = 14
@@ -27,7 +27,7 @@ DRAIN = {"A": "source_in", "B": "source_out"}
 SHIFT = PITCH / 2
 
 CAP = 22.0
-CENTRE = 47.0
+CENTRE = 40.7
 CAP_GAP = 18.5
 
 # met3 risers and the two bus entries, as offsets from the centre line
@@ -90,8 +90,8 @@ def tap_column(cell, x, y0, y1):
     strip_contacts(cell, x, y0, y1)
 
 
-# one mirror row, drawn outward from its inner edge (the edge that faces the channel between
-# the rows): side 1 draws upward, side -1 downward; returns the channel pins
+# one mirror row, drawn outward from its inner edge, the edge that faces the channel between
+# the rows (upward for side 1, downward for side -1)
 def mirror_row(cell, x0, inner, side, pairs):
     def span(a, b):
         return sorted((inner + side * a, inner + side * b))
@@ -167,10 +167,10 @@ def mirror(cell, x0, base, pairs):
     box(cell, "li", x0 + 0.035, middle - 0.085, right - 0.035, middle + 0.085)
     for n in range(count):
         cut(cell, "licon", x0 + 0.2 + n * 0.5, middle)
-    for x, inner in ((x0, lower), (x0 + SHIFT, upper)):
+    for x, inner, side in ((x0, lower, -1), (x0 + SHIFT, upper, 1)):
         for strip in (0, FINGERS):
             strip_x = x + 0.145 + strip * PITCH
-            wire(cell, strip_x, inner + (FINGER_WIDTH / 2) * (1 if inner == upper else -1), middle)
+            wire(cell, strip_x, inner + side * FINGER_WIDTH / 2, middle)
             cut(cell, "mcon", strip_x, middle)
             box(cell, "met1", strip_x - 0.13, middle - 0.145, strip_x + 0.13, middle + 0.145)
 
@@ -202,7 +202,7 @@ def switch_row():
         row.add(template, nets, {role: up for role in nets}, kind)
 
     # the INTN and CAL switch groups are drawn alike, each switch beside its dummy
-    for node, prefix in (("INTN", "n"), ("REF", "r"), ("CAL", "p")):
+    for node in ("INTN", "REF", "CAL"):
         add(tap("p"), {"T": "VSSA"}, "ptap")
         if node == "REF":
             add(mos(4, 0.15, 1, "SD"), {"S": "REF", "D": "REF", "G": "intrst_b"}, "n")
@@ -347,8 +347,8 @@ def build():
     riser(top, riser_x["VSSA"], [bias_channel.y("VSSA"), switch_channel.y("VSSA")])
 
     # integrators
-    # Each bottom plate (met3) is on VSSA: its larger coupling to the substrate then lands on the
-    # ground that the integrator is referred to, and none of it on the high-impedance CAL or INTN.
+    # The bottom plates (met3) are on VSSA, so their larger coupling to the substrate lands on the
+    # ground that the integrator is referred to and none of it on the high-impedance CAL or INTN.
     cap_y = snap(cascode_y + 2.5)
     for net, x0 in cap_x.items():
         capacitor(top, x0, cap_y)
@@ -356,7 +356,8 @@ def build():
         y = switch_channel.y(net)
         box(top, "met4", x - 0.5, y - 0.3, x + 0.5, cap_y + 1.0)
         via_stack(top, x, y, "met2", "met4")
-        label(top, "met4", net, x, y + 1.0) if net == "INTN" else None
+        if net == "INTN":
+            label(top, "met4", net, x, y + 1.0)
     for x in ground_x:
         y = switch_channel.y("VSSA")
         box(top, "met3", x - 0.5, y - 0.25, x + 0.5, cap_y)
