@@ -330,8 +330,12 @@ def build():
 
     # bus entries: REF and CAL join the switch and drain channels and rise to met4 at the
     # bottom edge, one copy of the same wire each
+    # The switch channel packs REF and CAL on different tracks, so both joins run down to the
+    # lower of the two and stay alike.
+    lowest = min(switch_channel.y(net) for net in entry_x)
     for net, x in entry_x.items():
         connect(top, x, switch_channel, drain_channel, net)
+        box(top, "met3", x - CONNECTOR / 2, lowest - 0.2, x + CONNECTOR / 2, switch_channel.y(net))
         y = drain_channel.y(net)
         cut(top, "via3", x, y)
         box(top, "met4", x - 0.3, 0, x + 0.3, y + 0.3)
