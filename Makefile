@@ -7,7 +7,7 @@ COSIM := $(BUILD)/cosim/grovedac_cosim.so
 BENCH := $(BUILD)/ctrl/ctrl_bench
 RESET := $(BUILD)/ctrl/ctrl_reset.vvp
 STIMULUS := $(BUILD)/stimulus/startup.txt
-LAYOUTS := unary_array strongarm
+LAYOUTS := unary_array cal_frontend strongarm
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 KIT_CDL := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
 NETLIST := spice/grovedac_ctrl.cdl
@@ -108,8 +108,14 @@ $(addprefix layout-,$(LAYOUTS)): layout-%: | $(VENV)
 
 picture: $(addprefix picture-,$(LAYOUTS))
 
+# picture sizes in pixels, to each block's aspect
+PICTURE_unary_array := 1600 380
+PICTURE_cal_frontend := 600 1040
+PICTURE_strongarm := 600 620
+
 $(addprefix picture-,$(LAYOUTS)): picture-%: layout-%
-	klayout -zz -r layout/picture.py -rd GDS=$(BUILD)/layout/$*.gds -rd PNG=doc/$*.png $(if $(filter strongarm,$*),-rd WIDTH=600 -rd HEIGHT=620)
+	klayout -zz -r layout/picture.py -rd GDS=$(BUILD)/layout/$*.gds -rd PNG=doc/$*.png \
+		-rd WIDTH=$(word 1,$(PICTURE_$*)) -rd HEIGHT=$(word 2,$(PICTURE_$*))
 
 # around the model of the array at tt without mismatch, each cell moved to the bench's own targets
 ctrl_bench: $(BENCH)

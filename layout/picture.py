@@ -10,5 +10,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-# the array is long and low; the other blocks pass their own size
-view.save_image(PNG, int(globals().get("WIDTH", 1600)), int(globals().get("HEIGHT", 380)))
+view.save_image(PNG, int(WIDTH), int(HEIGHT))
