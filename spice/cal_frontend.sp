@@ -1,8 +1,9 @@
 .subckt cal_frontend REF CAL INTN REFEN INTRST VBN VBC VDDA VSSA wunit=0.55 lunit=2.1
 
 * mirror
-* REF is the diode gate, 0.82 V at ss, 1.71 V, and the ratio sigma is 0.19 percent
-* (192 tt_mm instances, the mismatch table's 4/4 row scales to 0.17 percent)
+* REF is the diode gate, 0.82 V at ss, 1.71 V. The ratio sigma is 0.16 to 0.24 percent over the
+* corners on the drawn block, 24 fingers a side that each draw their own mismatch (mirror_ratio
+* bench, 50 samples a corner)
 * REF is left where the diode puts it. A mirror twice as wide lifted it 0.09 V, but left CAL
 * 85 mV of window at ff, so the binary cascodes get their room at ss, 85 C from VBC instead.
 xmirror_in source_in REF VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=450 l=4.5 ad=130.5 as=130.5 pd=900.6 ps=900.6 $ 160 uA, gm/ID 7.1 (tt) and 8.8 (ss) at l 4, 20 pF on REF
