@@ -117,6 +117,17 @@ $(addprefix picture-,$(LAYOUTS)): picture-%: layout-%
 	klayout -zz -r layout/picture.py -rd GDS=$(BUILD)/layout/$*.gds -rd PNG=doc/$*.png \
 		-rd WIDTH=$(word 1,$(PICTURE_$*)) -rd HEIGHT=$(word 2,$(PICTURE_$*))
 
+# the front end as the macro's benches simulate it: Magic's extraction with its couplings to the
+# bias lines VBN and VBC taken to VSSA, because a path of under 0.4 fF between the two lines through
+# the front end's bias branch cost ngspice 18 Newton iterations a point at ss, -40 C
+FRONTEND_MACRO := $(BUILD)/extracted/cal_frontend_macro.spice
+.PHONY: frontend_macro
+all: frontend_macro
+frontend_macro: layout-cal_frontend | $(VENV)
+	signoff extract signoff/cal_frontend.toml cal_frontend
+	cd python && $(PYTHON) -m grovedac.coupling ../$(BUILD)/extracted/cal_frontend.spice ../$(FRONTEND_MACRO) \
+		--subckt cal_frontend --nets VBN VBC --ground VSSA
+
 # around the model of the array at tt without mismatch, each cell moved to the bench's own targets
 ctrl_bench: $(BENCH)
 	$(BENCH) +params=tests/cases/model_tt.params
