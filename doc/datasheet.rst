@@ -9,8 +9,9 @@ on-macro controller trims the seven unary cells, each with a 4-bit trim of about
 against the binary section plus one extra LSB, through a PMOS mirror, an integrating MIM capacitor
 and a StrongARM latch. The trim codes survive power-down, so a warm wake-up only restarts the bias.
 
-The current-source array is drawn and extracted. Every other analog block is simulated on its
-schematic with junction areas and estimated wire loads, and the controller either through d_cosim or
+The current-source array, the calibration front end and the StrongARM latch are drawn and
+extracted, so the calibration path from the array's CAL and REF buses to CMP is post-layout. Every
+other analog block is simulated on its schematic with junction areas and estimated wire loads, and the controller either through d_cosim or
 as the routed netlist that the flow times. Static linearity over all codes and mismatch, and the static SFDR, come
 from a real-number model fed with DC operating points of the extracted array at the same corner and
 sample.
@@ -217,3 +218,13 @@ Settled output against the endpoint line at 32 codes, trims at mid code, transis
 The drawn unary array:
 
 .. image:: unary_array.png
+
+The drawn front end, with the four rows of mirror fingers at the top, the cascodes between the two
+integrating capacitors, and the reset switches along the bottom edge, where CAL and REF enter:
+
+.. image:: cal_frontend.png
+
+The drawn StrongARM, with the input quad and its tail on the axis and the latch and SR latch
+mirrored about it:
+
+.. image:: strongarm.png

@@ -278,3 +278,40 @@ eleven buffers and 5.42 uA, clkbuf_1 fourteen and 5.17 uA, over the 5 uA of ``pd
 five to nine delay buffers on the free clock to balance its insertion delay against the gated tree.
 The flow now runs CTS without insertion-delay balancing and without dummy loads, and leaves the skew
 to its hold repair: 2.29 uA at ff, 85 C, with both hold slacks positive.
+
+Front-end mirror fingers too wide for the latch-up rule
+-------------------------------------------------------
+
+The first front-end layout split each 450 um side of the mirror into 16 fingers of 28.125 um in two
+rows. The middle of each finger then lay about 16 um from every n tap, and Magic's rule LU.3 (p
+diffusion within 15 um of an n tap) failed. Each side is now 24 fingers of 18.75 um in four rows,
+two blocks of two rows around a channel, with an n-tap ring round each block.
+
+StrongARM dummies on the drain nets
+-----------------------------------
+
+The input quad's row-end dummies first shared the drain strips, with their gates on VSSA and both
+diffusions on drain_p or drain_n. LVS keeps such a device, since its source and drain are not on
+the gate's net, and the extraction put its junction and gate overlap on the drains, which cost
+0.2 ns of decision time. The dummies now sit on islands of their own, 0.27 um from the drain strips,
+with every terminal on VSSA, so LVS drops them and the drains carry nothing extra.
+
+StrongARM tail contacted from one side
+--------------------------------------
+
+The tail's gate was first contacted at its left end only, so STROBE reached one side of the input
+quad before the other and coupled unevenly into INP and INN. The gate bar now lies below the device,
+contacted at both ends, and STROBE comes up the block's axis on met4.
+
+Front-end couplings between the bias lines
+------------------------------------------
+
+With the front end extracted in every bench, both startup runs at ss of the CI run of 24092c0 passed
+signoff's 60 minutes: from the bias wait on, ngspice took 18 Newton iterations a point where the
+schematic front end took 5. The front end's extraction couples VBN and VBC, by 0.01 to 0.37 fF, to its
+bias branch's inner nodes, the cascode gate and each other, which closes capacitive paths between the
+two bias lines. Hand runs of the deck that removed the couplings of either line, or grounded them,
+brought the iterations back, while removing those of the switching nodes, the mirror, the inner
+nodes or VDDA did not. The macro's benches now take those
+ten couplings to VSSA, the front end's own configuration keeps them, and the choice stands on the
+pending list because the mechanism was not traced.

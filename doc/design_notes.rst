@@ -242,8 +242,9 @@ Calibration front end and comparator
 
 The mirror is a wide-swing cascoded pair of pfet_01v8_lvt, 450 by 4.5 um, with 400 by 0.5 um
 cascodes. Its diode holds REF at 0.82 V at ss, -40 C, 1.71 V, which keeps the binary cascodes
-saturated (design review R7). The ratio sigma is 0.19 percent (3 by 64 tt_mm instances), 0.58 percent
-at 3 sigma against the budget of 1 percent (R8). The cascodes were doubled from 200 um, which
+saturated (design review R7). The ratio sigma of the drawn block is 0.19, 0.24 and 0.16 percent at tt,
+ss and ff (``mirror_ratio_error``), 0.74 percent at 3 sigma at worst against the budget of 1 percent
+(R8). The cascodes were doubled from 200 um, which
 lifted the CAL window at ff, 85 C, 1.71 V from 146 to 179 mV. REF was not raised for the binary
 cascodes' sake, because the diode's gate-source voltage moves only about 0.155 V between ss and ff: a
 mirror twice as wide lifted REF by 0.09 V but left CAL 85 mV of window at ff. The cascode gate comes from a small lvt diode fed by
@@ -256,29 +257,176 @@ integrates to about 23 mV in the 100 ns window.
 The StrongARM has an nfet 8 by 1 um input pair and an lvt PMOS latch, followed by buffers and a NOR SR
 latch. The ``latch_offset`` bench finds its input offset by bisection of a DC difference between two
 inputs on 0.98 pF MIM capacitors, twelve decisions from +-20 mV, over ten samples a corner. In the
-CI run named in the README the offset at 3 sigma about the mean reached 6.8, 6.6 and 7.1 mV at tt,
-ss and ff (a sigma near 2.3 mV), which through the integrator and the 100 ns window is at most
-69 nA, 0.014 LSB, against the 25 mV (0.05 LSB) of the ``latch_offset`` row.
+CI run named in the README the offset of the extracted latch at 3 sigma about the mean reached 6.5,
+6.3 and 6.5 mV at tt, ss and ff (a sigma near 2 mV), which through the integrator and the 100 ns
+window is at most 67 nA, 0.013 LSB, against the 25 mV (0.05 LSB) of the ``latch_offset`` row.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (frontend, ref_match)
+   * - Figure (frontend, ref_match), CI run of e0f5b28
      - tt
      - ss
      - ff
    * - integration window on CAL (mV)
-     - 374.4
-     - 350.7
-     - 202.7
+     - 365.9
+     - 345.8
+     - 193.5
    * - mirror settled after REF_EN (ns)
-     - 211
-     - 185
-     - 265
+     - 143.1
+     - 162.4
+     - 174.6
    * - binary cell into REF against OUTP, worst (percent)
-     - 0.033
-     - 0.064
-     - 0.025
+     - 0.041
+     - 0.074
+     - 0.032
+
+Layout of the calibration loop
+------------------------------
+
+``layout/cal_frontend.py`` draws the front end, 81.4 by 141.6 um (11,527 um2). Each side of the
+mirror is 24 fingers of 18.75 by 4.5 um, in two blocks of two rows around a channel at the top of the
+block. From the bottom the rows read ABBAAB, BAABBA, BAABBA and ABBAAB in finger pairs that share a
+drain (A on the diode side, B on the output side), so both centroids coincide in x and y. The upper
+row of each block is shifted by half a pitch, so that its drain stubs pass between those of the lower
+row, which moves neither centroid. Every row has a dummy finger at each end and a dummy row on its
+outer side, all on VDDA, and an n-tap ring runs round each block. The fingers are 18.75 um wide
+because Magic's latch-up rule LU.3 allows no p diffusion further than 15 um from an n tap.
+
+Below the mirror the two cascodes are copies of one template of 16 fingers of 25 by 0.5 um, side by
+side on the centre line between the two MIM capacitors (INTN on the left, CAL on the right). The
+capacitors' bottom plates are on VSSA, so that a plate's larger coupling to the substrate lands on the
+ground that the integrator is referred to and none of it on CAL or INTN. The reset switches run along
+the bottom edge with each charge-injection dummy beside its switch, the CAL and INTN groups drawn
+alike, and REF and CAL enter at that edge as two identical met4 lines that reach the switch channel
+over equal lengths. The bias branch and the off-state devices form a row at the top, and met3 risers
+on the centre line join the rows.
+
+``layout/strongarm.py`` draws the StrongARM, 27.4 by 28.3 um (775 um2), mirrored about its vertical
+axis: the half with reset_b, reset and CMP is drawn once and placed again mirrored for set_b, set and
+cmp_b. The input pair is a cross-quad of four 4 by 1 um fingers (AB over BA) with the tail strip on the
+axis, and a dummy finger on its own island beside each drain strip has every terminal on VSSA. The
+tail, two 2 by 0.15 um fingers on the axis, has its gate contacted at both ends, and STROBE comes up
+the axis on met4. An NMOS row and a PMOS row in each half hold the latch, the precharge devices, the
+output inverter and the SR latch. The two crossings, set_b with reset_b and CMP with cmp_b, are pairs
+of met2 tracks of equal length between VSSA shields.
+
+Both scripts use the device templates, rows and channels of ``layout/devices.py``, which the array's
+script uses too. Each block has a configuration of its own with one row on the extracted block:
+``mirror_ratio_error`` (``tb/mirror_ratio.sp``, the block alone with 160 uA out of REF and CAL held at
+REF's level, at most 1 percent at 3 sigma about the mean over 50 samples a corner, the budget of
+design review R8) and ``decision_time`` (``tb/latch_decision.sp``, STROBE to CMP for 1 mV at the reset
+level, both signs, at most 5 ns against the 50 ns before the controller reads CMP).
+
+The extracted wiring of the two blocks, each total including the coupling to other nets, from the
+extracted netlists of the CI run named in the README:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring (fF)
+     - Of it to VSSA (fF)
+     - Schematic estimate before (fF)
+   * - REF
+     - 354.7
+     - 13.8
+     - 20
+   * - CAL
+     - 111.7
+     - 48.9
+     - 10
+   * - INTN
+     - 53.9
+     - 47.6
+     - 10
+   * - drain_p, drain_n
+     - 7.21, 7.22
+     - 2.72, 2.72
+     - none
+   * - set_b, reset_b
+     - 8.85, 8.86
+     - 3.77, 3.77
+     - none
+   * - set, reset
+     - 3.84, 3.84
+     - 1.08, 1.08
+     - none
+   * - CMP, cmp_b
+     - 10.18, 10.18
+     - 4.05, 4.06
+     - none
+
+REF's wiring is small beside the mirror's gates. CAL carries 58 fF more than INTN, mostly the
+cascode's drain strips against source_out and the cascode gate. The latch's paired nets agree within
+0.01 fF.
+
+The table below compares the CI run of 499f90b, with the front end and the latch on their schematics,
+and the CI run of e0f5b28 with both extracted. The block rows' schematic column is from ``signoff sim
+--schematic`` of the same bench on the tree of e0f5b28. The decision's integrated difference is read
+by ``frontend`` at a weak and a strong trim code (0.545 and 0.8125 uA at tt), and split into a gain and
+an offset of the integrator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, tt / ss / ff
+     - Extracted, tt / ss / ff
+   * - mirror ratio error, sigma of 10 model samples (percent)
+     - 0.139 / 0.179 / 0.117
+     - 0.224 / 0.289 / 0.188
+   * - mirror ratio error, sigma of 50 samples of the block alone (percent)
+     - 0.214 / 0.275 / 0.180
+     - 0.187 / 0.240 / 0.158
+   * - CAL window (mV)
+     - 366.0 / 344.3 / 195.5
+     - 365.9 / 345.8 / 193.5
+   * - integration gain of a decision (mV per uA)
+     - 62.35 / 58.97 / 55.16
+     - 59.32 / 56.47 / 49.87
+   * - offset of a decision's integrated difference (mV)
+     - 0.29 / 0.54 / -2.20
+     - 4.51 / 3.88 / 0.28
+   * - ``decision_margin``, least of two samples (mV)
+     - 0.076 / 2.361 / 0.589
+     - 2.456 / 2.187 / 1.744
+   * - ``decision_time`` at 1 mV (ns)
+     - 0.81 / 0.95 / 0.73
+     - 1.44 / 1.83 / 1.27
+   * - ``latch_offset``, 3 sigma of 10 samples (mV)
+     - 6.81 / 6.58 / 7.08
+     - 6.53 / 6.30 / 6.47
+   * - ``unary_agree``, worst of two samples (LSB)
+     - 0.114 / 0.115 / 0.123
+     - 0.113 / 0.095 / 0.103
+   * - ``inl_cal``, worst of ten samples (LSB)
+     - 0.196 / 0.240 / 0.180
+     - 0.282 / 0.235 / 0.215
+
+No figure moved past its limit or its margin. The decision loses 4 to 10 percent of its gain, while
+CAL gains about 100 fF of wiring on about 1.1 pF, and its offset moves by 2.5 to 4.2 mV, under 0.015
+LSB against the 0.05 LSB of the latch's budget. Every decision kept its sign (``cal_decision_high``,
+``cal_decision_low`` and ``decisions_wrong`` met). The latch decides in about twice the time, half
+of it in the latch and half in the SR latch's 21 um CMP and cmp_b tracks, and still 48 ns before the
+controller reads CMP. ``inl_cal`` rose at tt sample 7, whose mirror draw went from -0.16 to +0.20
+percent with the fingers drawn apart: the mirror error is common to the unary cells, so it shifts them
+all against the binary section, which the calibration does not trim. ``mirror_ratio_error`` was
+sized for that with a 1 percent budget.
+
+The macro's benches take the front end's ten couplings to VBN and VBC (0.01 to 0.37 fF each, most
+of them between the bias branch's gates and its inner nodes) to VSSA, through ``make
+frontend_macro``, and the front end's own configuration holds Magic's netlist as it is. With the
+couplings kept, ngspice took 18 Newton iterations a point at ss, -40 C from the bias wait on, and both
+ss startup runs of the CI run of 24092c0 passed signoff's 60 minutes. Hand runs of a copy of that
+deck to 0.4 us, which are ngspice alone and not signoff's simulation, located it. Removing the
+couplings of either bias line, or grounding them, brought 4.6 to 5.4 iterations a point back, while
+removing those of the switching nodes, the mirror, the bias branch's inner nodes, VDDA or the
+dummies did not, and neither did ``cshunt=1e-16`` or ``xmu=0.45``. Both sets tried that left a
+capacitive path between VBN and VBC through the front end kept the 18 iterations. Grounded, the startup bench at tt gave the same
+figures as with the couplings kept to three digits (``unary_agree`` 0.113262 against 0.113214 LSB) at
+4.6 in place of 5.2 iterations a point. The mechanism was not traced, so the choice stands on the
+pending list.
 
 Controller
 ----------
@@ -717,6 +865,17 @@ and stays on the pending list; a margin against that spread needs about a third 
      - to 3.3 us, tt, no mismatch
      - the same iterations, and 3 percent more points
      - not judged
+
+With the front end and the latch drawn, each startup run holds 140 more devices, the front end's
+167 against 27, of which 64 are dummies with every terminal on VDDA. In the CI run of e0f5b28 the six
+runs took 20,271 to 22,609 time points at 4.58 to 5.31 Newton iterations a point, as in the run of
+499f90b (20,271 to 22,668 at 4.59 to 5.32), and 11.20, 11.73, 12.68, 12.08, 13.79 and 14.66 CPU
+minutes at tt, ss and ff, samples 1 and 2, against 10.86, 10.54, 11.56, 11.53, 12.01 and 12.34: 7, 7
+and 17 percent more, so the rise is in the cost of each iteration. With the front end's couplings to VBN and
+VBC kept (previous section), the same tt runs had taken 5.1 to 5.2 iterations a point, and the ss
+runs did not end within 60 minutes. The StrongARM's extraction added no iterations: with it alone
+extracted, two tt runs took 4.56 and 4.58 a point, against 4.60 and 4.62 with both blocks on their
+schematics (``signoff sim`` at tt, four runs at once).
 
 The bench saves only the nodes that its figures read: the load current, RDY and VDDA for the cold
 start and the steps, CLK_CAL, CAL, INTN, STROBE and CMP for the decision trace, and the seven selects

@@ -7,7 +7,8 @@ its netlists and waveforms were read and the changed plan reviewed again, which 
 was found later in the runs of the drawn array, and D2 and D3 while the model and the synthesised
 controller were built. The signed-off macro was reviewed against what a user meets beyond the sign-off,
 which added R17 to R30. R17 to R27, R29 and R30 are closed or recorded below (R27's budget still
-pending), D4 to D6 were found on the way, and R28 (the array's centroid and wiring) is open. Each
+pending), D4 to D6 were found on the way, and R28 (the array's centroid and wiring) is open. Drawing
+the calibration loop, the front end and the StrongARM, added D7 to D9. Each
 finding below gives the failing case, its severity, the fix, the test or run that covers it and its
 status in the run named in the README's table of results.
 
@@ -359,3 +360,33 @@ status in the run named in the README's table of results.
      - The supplies ramp from 0 over the first 10 ns, so the operating point is the unpowered circuit;
        the solver options are gone.
      - Every startup row at the six samples of CI: met at all six samples, none near its time-out.
+   * - D7
+     - The front end was a schematic with wire estimates of 20, 10 and 10 fF on REF, CAL and INTN, and
+       its mirror one device a side, so neither the wiring nor the mismatch of a drawn mirror reached
+       the calibration.
+     - medium
+     - The front end is drawn (``layout/cal_frontend.py``): 24 mirror fingers a side in common
+       centroid with a ring of dummies, cascodes alike, the capacitors' bottom plates on VSSA, CAL and
+       REF entering alike. Every bench that holds it simulates it extracted: 354.7, 111.7 and 53.9 fF of
+       wiring on REF, CAL and INTN.
+     - ``mirror_ratio_error`` on the block alone: met, -0.74 to 0.69 percent at 3 sigma at ss. In the
+       macro, ``cal_window``, ``cal_decision_high`` and ``cal_decision_low``, ``mirror_settle`` and the
+       startup rows: met; the decision's gain fell 4 to 10 percent and its offset moved 2.5 to 4.2 mV
+       (design notes).
+   * - D8
+     - The StrongARM was a schematic with no wiring, so its decision time and the balance of its two
+       sides were not known.
+     - medium
+     - The StrongARM is drawn (``layout/strongarm.py``), mirrored about its axis, the input pair a
+       cross-quad with dummies on islands of their own, the crossings between VSSA shields. Its paired
+       nets agree within 0.01 fF.
+     - ``decision_time`` on the block alone: met, 1.44, 1.83 and 1.27 ns at tt, ss and ff (0.81, 0.95
+       and 0.73 on the schematic). ``latch_offset``: met, 6.5 mV at 3 sigma at worst.
+   * - D9
+     - With the front end extracted, its couplings between VBN and VBC took ngspice to 18 Newton
+       iterations a point at ss, -40 C, and both ss startup runs past 60 minutes (CI run of 24092c0).
+     - high
+     - The macro's benches take the front end's ten couplings to VBN and VBC to VSSA (``make
+       frontend_macro``); the block's own configuration keeps them.
+     - Every startup row at the six samples of CI: met, at 4.58 to 5.31 iterations a point. The choice
+       stands in ``signoff/pending`` as ``frontend_bias_coupling``, since the mechanism was not traced.
