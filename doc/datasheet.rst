@@ -33,7 +33,8 @@ Pins
      - Controller.
    * - IREF
      - input
-     - 10 uA sunk into the bias from an external reference. It may be off in power-down.
+     - 10 uA sunk into the bias from an external reference. It may be off in power-down. The warm
+       wake-up timing holds with at most 1 pF on the pin.
    * - CLK
      - input
      - 200 MHz sample clock, rising edge samples. It may keep running or stop in power-down.
@@ -82,11 +83,21 @@ Operating conditions
      - 10
      -
      - uA
+   * - Capacitance on IREF, to VSSA
+     -
+     -
+     - 1
+     - pF
    * - CLK
      -
      - 200
      - 200
      - MHz
+   * - CLK duty cycle
+     -
+     - 50
+     -
+     - %
    * - CLK_CAL
      -
      - 20
@@ -125,8 +136,10 @@ against 58.5 dBc from the model for the same record with every trim at code 8, 5
 and 58.9 dBc from the ideal codes.
 
 The power-down current and the power include the controller, simulated as its routed netlist with
-the clock tree that the flow built. The kit's cell netlists carry no junction areas, so the controller's junction leakage is
-not in those figures. No block holds a feedback amplifier or a self-biased loop, so no stability or
+the clock tree that the flow built. The kit's cell netlists carry no junction areas and the routed
+wires are not in the netlist, so the controller's junction leakage and the charge of its junction and
+wire capacitance are not in those figures. With CLK_CAL running in power-down that charge is most of
+the current, so the power-down figure is a lower bound. No block holds a feedback amplifier or a self-biased loop, so no stability or
 start-up figure applies. ngspice has no periodic noise analysis, so the comparator's noise is an
 estimate from ``.noise`` (``make noise``, outside CI): the white input-referred density of the
 StrongARM's input pair at the start of its integration phase, over a bandwidth of one over twice

@@ -560,7 +560,9 @@ valid, every trim at 1111, the leakiest, the EN synchronisers low, the EN-low fl
 clock gated), from ``build/ctrl/grovedac_ctrl_power_down.ic``. The deck prints the current only if
 the gated clock stays low and the codes-valid flop and the first and last trim outputs stay high
 through the run. The kit's SPICE and CDL of sky130_fd_sc_hd carry no junction areas for any cell
-that the controller uses, so the controller's junction leakage is not in the VDDD part.
+that the controller uses, and the netlist holds no routed wires, so the controller's junction
+leakage and the charge of its junction and wire capacitance are not in the VDDD part, which is
+therefore a lower bound.
 
 ``power`` plays the tone on the same macro. A cold start would add 6.6 us of simulation, so the
 operating point starts every flop in its state after RDY, trims at mid code, through ``.ic`` on the

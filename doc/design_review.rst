@@ -390,3 +390,9 @@ status in the run named in the README's table of results.
        frontend_macro``); the block's own configuration keeps them.
      - Every startup row at the six samples of CI: met, at 4.58 to 5.31 iterations a point. The choice
        stands in ``signoff/pending`` as ``frontend_bias_coupling``, since the mechanism was not traced.
+   * - D10
+     - The datasheet understated the power-down current and gave no IREF capacitance or CLK duty
+       cycle.
+     - medium
+     - The power-down figure is named a lower bound, with at most 1 pF on IREF and 50 % CLK duty.
+     - ``controller_junctions`` stays pending.

@@ -28,7 +28,7 @@ CHARACTERISTICS = [
     ("warm_rdy_order", "RDY after the output is within 1 LSB, warm wake-up", "", "extracted array", "at least 0 ns"),
     ("carry_settle", "Major-carry settling to 0.5 LSB", "codes 127 and 128, differential", "extracted array", "3 ns"),
     ("power", "Power", "200 MS/s, full-scale tone near 19 MHz", "extracted array", "7.5 mW at tt"),
-    ("pd_current", "Power-down current, VDDA and VDDD", "EN low, CLK 200 MHz, CLK_CAL running, IREF off, every trim 1111", "extracted array", "5 uA at ff, 85 C"),
+    ("pd_current", "Power-down current, VDDA and VDDD", "EN low, CLK 200 MHz, CLK_CAL running, IREF off, every trim 1111, lower bound: controller cells without junction or wire capacitance", "extracted array", "5 uA at ff, 85 C"),
     ("warm_wake_hot", "Warm wake-up at ss, 85 C, 1.71 V", "as warm wake-up", "extracted array", "500 ns"),
     ("headroom", "Least VDS - VDSAT of the array and bias", "code 255, OUTP through 250 ohm", "extracted array", "at least 50 mV (pending)"),
     ("vbn_settle", "VBN within 0.1 percent after EN", "", "extracted array", "300 ns"),

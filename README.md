@@ -136,8 +136,9 @@ so it sits above the worst mismatch sample of `sfdr`; glitch charge and clock fe
 not in it. The warm overshoot is the highest output through either wake above the full scale held
 before the power-down; every reading is below the settled level. `full_scale_mismatch` has a sigma
 of 1.23, 1.48 and 1.11 percent at tt, ss and ff, and `headroom` is set by the upper unit of the
-binary bit-0 stack; the design notes give both with their attempts. `inl_cal` meets its limit of
-0.75 LSB, but misses the aim of 0.2 LSB set for the centred search at every corner (0.2817 LSB at tt
+binary bit-0 stack; the design notes give both with their attempts. `pd_current` is a lower bound,
+because the controller is simulated without its junction and wire capacitance, which CLK_CAL
+charges in power-down. `inl_cal` meets its limit of 0.75 LSB, but misses the aim of 0.2 LSB set for the centred search at every corner (0.2817 LSB at tt
 sample 7), which stands in `signoff/pending` as `inl_cal_aim`. The agreement rows
 compare the model with the transistors at tt, with the trims at 8 (`model_agree`, locked) and with
 the trims that the model's search chose, without mismatch and at two mismatch samples whose draws
@@ -216,7 +217,7 @@ stay on `signoff/pending`. The model bench ran 6.5 to 11.2 CPU seconds a run, wi
 (`full_scale_mismatch` and `headroom`), so no release can be cut. The pending list also holds six
 items of the project's own: the startup bench's budget of 10 CPU minutes a run, the CI budget of 150
 CPU minutes and 30 minutes of wall time, the gate-level timing of the controller, the controller's
-missing junction leakage, the aim of 0.2 LSB for `inl_cal`, and the front end's couplings to VBN and
+missing junction leakage and capacitance, the aim of 0.2 LSB for `inl_cal`, and the front end's couplings to VBN and
 VBC taken to ground in the macro's benches.
 
 ## Use
