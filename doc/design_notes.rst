@@ -873,7 +873,9 @@ With the front end and the latch drawn, each startup run holds 140 more devices,
 runs took 20,271 to 22,609 time points at 4.58 to 5.31 Newton iterations a point, as in the run of
 499f90b (20,271 to 22,668 at 4.59 to 5.32), and 11.20, 11.73, 12.68, 12.08, 13.79 and 14.66 CPU
 minutes at tt, ss and ff, samples 1 and 2, against 10.86, 10.54, 11.56, 11.53, 12.01 and 12.34: 7, 7
-and 17 percent more, so the rise is in the cost of each iteration. With the front end's couplings to VBN and
+and 17 percent more, so the rise is in the cost of each iteration. The CI run of 4d201aa, on the
+same decks and time points, took 9.61, 9.86, 10.80, 10.65, 11.15 and 11.48 CPU minutes, so the
+machine's speed alone moves a run by a sixth. With the front end's couplings to VBN and
 VBC kept (previous section), the same tt runs had taken 5.1 to 5.2 iterations a point, and the ss
 runs did not end within 60 minutes. The StrongARM's extraction added no iterations: with it alone
 extracted, two tt runs took 4.56 and 4.58 a point, against 4.60 and 4.62 with both blocks on their

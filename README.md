@@ -33,9 +33,10 @@ RTL and gives the static linearity over all 256 codes and the static SFDR.
 
 ## Results
 
-All figures are from one run of `.ci/run` on a clean clone of commit e0f5b28 (2026-12-23), the last
-commit that changed anything that CI simulates or judges; the commit after it changes documents and
-the reasons in `signoff/pending`. The run has the unary array, the calibration front end and
+All figures are from one run of `.ci/run` on a clean clone of commit 4d201aa (2026-12-24), whose
+figures equal those of the CI run of e0f5b28, the last commit that changed anything that CI
+simulates, in every table below; only the CPU minutes differ. The commit after 4d201aa changes
+documents and the reasons in `signoff/pending`. The run has the unary array, the calibration front end and
 the StrongARM latch extracted from their layouts (C only), the front end in the macro's benches with
 its ten couplings to VBN and VBC taken to VSSA (below), every other block on the schematic with
 junction areas and estimated wire loads, and the controller through d_cosim in the startup bench and
@@ -165,51 +166,49 @@ they took ngspice to 18 Newton iterations a point at ss, -40 C, and both ss star
 signoff's 60 minutes in the CI run of 24092c0. That choice stands in `signoff/pending` as
 `frontend_bias_coupling`.
 
-CPU and wall minutes of each bench in the run of e0f5b28, summed over its runs from the run folders
+CPU and wall minutes of each bench in the run of 4d201aa, summed over its runs from the run folders
 (each single-threaded run, up to eight at once on 8 cores) by `python -m grovedac.runtimes`, which
 counts each planted fault's benches to the fault. CPU is what ngspice reports as its analysis time,
 or what a command bench reports for ngspice and the model; the flow, the controller benches, Magic,
 netgen and the post scripts report none, and their wall minutes are given. The last column is the
-same bench in the run of 499f90b, with the front end and the latch on their schematics.
+same bench in the run of e0f5b28, on the same decks.
 
-| Bench | Runs | CPU minutes | Wall minutes | CPU minutes, run of 499f90b |
+| Bench | Runs | CPU minutes | Wall minutes | CPU minutes, run of e0f5b28 |
 | --- | --- | --- | --- | --- |
-| startup | 6 | 76.25 (11.20 to 14.66 a run) | 76.67 | 68.97 (10.54 to 12.34 a run) |
-| warm | 8 | 51.46 | 54.49 | 46.75 |
-| power | 1 | 13.33 | 13.67 | 13.09 |
-| frontend | 4 | 12.68 | 13.01 | 8.86 |
-| carry | 3 | 8.96 | 9.16 | 6.51 |
-| codes | 3 | 8.49 | 8.67 | 6.83 |
-| agree | 3 | 7.25 | 7.26 | 6.09 |
-| pdown | 1 | 4.85 | 5.23 | 4.44 |
-| model | 30 | 4.34 | 4.42 | 6.34 |
-| array_dc, grovedac and unary_array | 36 | 5.01 | 6.42 | 4.57 |
-| bias_settle | 3 | 1.32 | 1.46 | 0.99 |
-| driver_cross | 3 | 1.13 | 1.17 | 1.06 |
-| dynamic | 3 | 1.04 | 1.06 | 0.78 |
-| datapath | 3 | 0.84 | 0.89 | 0.73 |
-| full_scale | 30 | 0.26 | 1.23 | 0.27 |
-| ref_match | 4 | 0.26 | 0.41 | 0.19 |
-| mirror_ratio (cal_frontend) | 150 | 0.08 | 1.36 | new |
-| latch_decision (strongarm) | 3 | 0.07 | 0.16 | new |
-| latch_offset | 30 | 0.03 | 0.70 | 0.02 |
+| startup | 6 | 63.55 (9.61 to 11.48 a run) | 64.01 | 76.25 (11.20 to 14.66 a run) |
+| warm | 8 | 40.37 | 43.09 | 51.46 |
+| power | 1 | 11.88 | 12.23 | 13.33 |
+| frontend | 4 | 11.09 | 11.40 | 12.68 |
+| carry | 3 | 6.96 | 7.17 | 8.96 |
+| codes | 3 | 6.62 | 6.78 | 8.49 |
+| agree | 3 | 6.45 | 6.47 | 7.25 |
+| pdown | 1 | 3.32 | 3.65 | 4.85 |
+| model | 30 | 4.57 | 4.66 | 4.34 |
+| array_dc, grovedac and unary_array | 36 | 4.73 | 6.12 | 5.01 |
+| bias_settle | 3 | 0.83 | 0.94 | 1.32 |
+| driver_cross | 3 | 1.01 | 1.05 | 1.13 |
+| dynamic | 3 | 1.00 | 1.01 | 1.04 |
+| datapath | 3 | 0.76 | 0.81 | 0.84 |
+| full_scale | 30 | 0.29 | 1.44 | 0.26 |
+| ref_match | 4 | 0.17 | 0.32 | 0.26 |
+| mirror_ratio (cal_frontend) | 150 | 0.09 | 1.42 | 0.08 |
+| latch_decision (strongarm) | 3 | 0.06 | 0.15 | 0.07 |
+| latch_offset | 30 | 0.03 | 0.72 | 0.03 |
 | headroom | 3 | 0.01 | 0.19 | 0.01 |
-| flow | 1 | not reported | 3.34 | not reported |
+| flow | 1 | not reported | 3.03 | not reported |
 | ctrl_bench and ctrl_reset | 2 | not reported | under 0.01 | not reported |
-| fault: thermometer gate (codes at three corners) | | 7.56 | 12.84 | 6.41 |
-| fault: binary unit (layout, extraction, model at 30 samples) | | 5.06 | 7.90 | 4.20 |
-| fault: search sign (d_cosim library, ctrl_bench) | | not reported | 0.91 | not reported |
-| extraction, DRC, LVS and the layout fault of the three drawn blocks | | not reported | 0.61 | 0.19 (the array alone) |
-| sum | | 210.30 reported | 233.23 | 187.11 reported |
+| fault: thermometer gate (codes at three corners) | | 5.66 | 9.62 | 7.56 |
+| fault: binary unit (layout, extraction, model at 30 samples) | | 4.32 | 6.72 | 5.06 |
+| fault: search sign (d_cosim library, ctrl_bench) | | not reported | 0.80 | not reported |
+| extraction, DRC, LVS and the layout fault of the three drawn blocks | | not reported | 0.61 | not reported |
+| sum | | 173.76 reported | 194.42 | 210.30 reported |
 
-GNU time gave 13,486.2 s user and 228.1 s system, 228.6 CPU minutes, for the whole `make check`, in
-37.9 minutes of wall time, against 203.0 and 35.0 in the run of 499f90b. The rise is in the
-benches that hold the front end with the macro: each startup run evaluates 140 more devices (the
-mirror's and cascodes' fingers and 64 dummies with every terminal on VDDA) at about the same time
-points and Newton iterations a point as before (20,334 and 4.65 at tt sample 1, against 20,535 and
-4.62), and cost 7, 7 and 17 percent more CPU at tt, ss and ff. The startup bench missed its 10 CPU minutes a run
-(14.66 at ff sample 2), and the CPU sum (150) and the wall time (30 minutes) were missed; all three
-stay on `signoff/pending`. The model bench ran 6.5 to 11.2 CPU seconds a run, within its 30.
+GNU time gave 11,240.9 s user and 229.4 s system, 191.2 CPU minutes, for the whole `make check`, in
+32.4 minutes of wall time, against 228.6 and 37.9 in the run of e0f5b28. The decks are the same and
+each startup run took the same time points and Newton iterations (20,271 to 22,609 points), so the
+difference is the machine's speed. The startup bench missed its 10 CPU minutes a run (11.48 at ff
+sample 2), and the CPU sum (150) and the wall time (30 minutes) were missed; all three stay on
+`signoff/pending`. The model bench ran 7.1 to 12.9 CPU seconds a run, within its 30.
 
 ## Release
 
