@@ -139,8 +139,8 @@ The power-down current and the power include the controller, simulated as its ro
 the clock tree that the flow built. The kit's cell netlists carry no junction areas and the routed
 wires are not in the netlist, so the controller's junction leakage and the charge of its junction and
 wire capacitance are not in those figures. With CLK_CAL running in power-down that charge is most of
-the current, so the power-down figure is a lower bound. No block holds a feedback amplifier or a self-biased loop, so no stability or
-start-up figure applies. ngspice has no periodic noise analysis, so the comparator's noise is an
+the current, so the power-down figure is a lower bound. No block holds a feedback amplifier or a
+self-biased loop, so no stability or start-up figure applies. ngspice has no periodic noise analysis, so the comparator's noise is an
 estimate from ``.noise`` (``make noise``, outside CI): the white input-referred density of the
 StrongARM's input pair at the start of its integration phase, over a bandwidth of one over twice
 the time that its drains take to fall by 0.5 V. It gives 0.53 to 0.82 mV at the three corners, which

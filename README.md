@@ -36,8 +36,8 @@ RTL and gives the static linearity over all 256 codes and the static SFDR.
 All figures are from one run of `.ci/run` on a clean clone of commit 4d201aa (2026-12-24), whose
 figures equal those of the CI run of e0f5b28, the last commit that changed anything that CI
 simulates, in every table below; only the CPU minutes differ. The commit after 4d201aa changes
-documents and the reasons in `signoff/pending`. The run has the unary array, the calibration front end and
-the StrongARM latch extracted from their layouts (C only), the front end in the macro's benches with
+documents and the reasons in `signoff/pending`. The run has the unary array, the calibration front
+end and the StrongARM latch extracted from their layouts (C only), the front end in the macro's benches with
 its ten couplings to VBN and VBC taken to VSSA (below), every other block on the schematic with
 junction areas and estimated wire loads, and the controller through d_cosim in the startup bench and
 on the routed netlist of the kit's standard cells in `warm`, `power` and `pdown`. The model rows are
@@ -139,9 +139,9 @@ before the power-down; every reading is below the settled level. `full_scale_mis
 of 1.23, 1.48 and 1.11 percent at tt, ss and ff, and `headroom` is set by the upper unit of the
 binary bit-0 stack; the design notes give both with their attempts. `pd_current` is a lower bound,
 because the controller is simulated without its junction and wire capacitance, which CLK_CAL
-charges in power-down. `inl_cal` meets its limit of 0.75 LSB, but misses the aim of 0.2 LSB set for the centred search at every corner (0.2817 LSB at tt
-sample 7), which stands in `signoff/pending` as `inl_cal_aim`. The agreement rows
-compare the model with the transistors at tt, with the trims at 8 (`model_agree`, locked) and with
+charges in power-down. `inl_cal` meets its limit of 0.75 LSB, but misses the aim of 0.2 LSB set
+for the centred search at every corner (0.2817 LSB at tt sample 7), which stands in
+`signoff/pending` as `inl_cal_aim`. The agreement rows compare the model with the transistors at tt, with the trims at 8 (`model_agree`, locked) and with
 the trims that the model's search chose, without mismatch and at two mismatch samples whose draws
 both decks share (`model_agree_draws` compares unary cell 1 in both). Outside CI, `make tone` played
 256 samples of a full-scale tone (25 cycles, 19.53 MHz) through the core on transistors at tt with
@@ -216,8 +216,8 @@ sample 2), and the CPU sum (150) and the wall time (30 minutes) were missed; all
 (`full_scale_mismatch` and `headroom`), so no release can be cut. The pending list also holds six
 items of the project's own: the startup bench's budget of 10 CPU minutes a run, the CI budget of 150
 CPU minutes and 30 minutes of wall time, the gate-level timing of the controller, the controller's
-missing junction leakage and capacitance, the aim of 0.2 LSB for `inl_cal`, and the front end's couplings to VBN and
-VBC taken to ground in the macro's benches.
+missing junction leakage and capacitance, the aim of 0.2 LSB for `inl_cal`, and the front end's
+couplings to VBN and VBC taken to ground in the macro's benches.
 
 ## Use
 
