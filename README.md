@@ -217,7 +217,9 @@ sample 2), and the CPU sum (150) and the wall time (30 minutes) were missed; all
 items of the project's own: the startup bench's budget of 10 CPU minutes a run, the CI budget of 150
 CPU minutes and 30 minutes of wall time, the gate-level timing of the controller, the controller's
 missing junction leakage and capacitance, the aim of 0.2 LSB for `inl_cal`, and the front end's
-couplings to VBN and VBC taken to ground in the macro's benches.
+couplings to VBN and VBC taken to ground in the macro's benches. It also holds what is not built
+yet: the array's centroid and wiring (design review R28), and the specification's later work, the
+10-bit version and the I/Q pair.
 
 ## Use
 
